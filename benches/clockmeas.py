@@ -1,0 +1,141 @@
+"""Clock measurements on ngspice transient data (wrdata with one time column)."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} has a line that is not numbers: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[1] if data.ndim == 2 else 0} columns under {len(header)} names")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasureError(f"no column {name} (have {', '.join(data)})")
+    return data[name]
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times where value crosses level upwards (or downwards)."""
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def window(edges, start, stop):
+    return edges[(edges >= start) & (edges <= stop)]
+
+
+def frequency(edges, start, stop):
+    """Mean frequency over the whole cycles between start and stop."""
+    inside = window(edges, start, stop)
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two edges between {start} and {stop}")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def settle_cycles(edges, start, final, tolerance=0.02, stop=math.inf):
+    """Clock cycles from start until every later period is within tolerance of 1/final.
+
+    The count is the number of rising edges after start up to the first period of
+    the settled run; a clock that never settles inside the window counts all its
+    edges plus one, and a clock that never starts gives infinity.
+    """
+    inside = window(edges, start, stop)
+    if len(inside) < 2:
+        return math.inf
+    error = np.abs(final * np.diff(inside) - 1.0)
+    bad = np.nonzero(error > tolerance)[0]
+    if len(bad) == 0:
+        return 1
+    return int(bad[-1]) + 2
+
+
+def duty(rise, fall, start, stop):
+    """Share of whole cycles between start and stop that the signal is high."""
+    rise = window(rise, start, stop)
+    if len(rise) < 2:
+        raise MeasureError("fewer than two rising edges for a duty")
+    high = 0.0
+    for first, second in zip(rise[:-1], rise[1:]):
+        falls = fall[(fall > first) & (fall < second)]
+        if len(falls) != 1:
+            raise MeasureError(f"{len(falls)} falling edges in the cycle at {first}")
+        high += falls[0] - first
+    return high / (rise[-1] - rise[0])
+
+
+def shortest_pulse(rise, fall, start, stop):
+    """Shortest high or low pulse bounded by edges on both sides inside the window."""
+    edges = sorted([(t, 1) for t in window(rise, start, stop)] + [(t, 0) for t in window(fall, start, stop)])
+    widths = [b[0] - a[0] for a, b in zip(edges[:-1], edges[1:]) if a[1] != b[1]]
+    if not widths:
+        raise MeasureError("no whole pulse in the window")
+    return min(widths)
+
+
+def average(time, value, start, stop):
+    """Time average of value from start to stop (trapezoids on the simulator's steps)."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start} to {stop} outside the data {time[0]} to {time[-1]}")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def phasor(time, value, frequency, start, stop):
+    """Complex amplitude of value at frequency over start to stop (whole periods)."""
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value) * np.exp(-2j * np.pi * frequency * grid)
+    return complex(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def return_ratio(time, x, y, tones, start, stop):
+    """Loop return ratio T = -Y/X at each tone, x on the injected side of the break."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start} to {stop} outside the data")
+    return np.array([-phasor(time, y, f, start, stop) / phasor(time, x, f, start, stop) for f in tones])
+
+
+def crossover(tones, gain):
+    """Frequency where |T| falls through 1, and the phase margin there (log interpolation)."""
+    tones = np.asarray(tones, dtype=float)
+    magnitude = np.log(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if phase[0] > 0:
+        phase -= 360.0
+    below = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
+    if len(below) == 0:
+        raise MeasureError("|T| does not cross 1 between the tones")
+    index = below[0]
+    share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    logf = np.log(tones[index]) + share * (np.log(tones[index + 1]) - np.log(tones[index]))
+    angle = phase[index] + share * (phase[index + 1] - phase[index])
+    return float(np.exp(logf)), float(180.0 + angle)

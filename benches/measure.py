@@ -1,0 +1,113 @@
+"""Figures of the clock benches, read from the data that each deck writes in its run folder.
+
+Usage: python3 benches/measure.py BENCH [FOLDER]   (FOLDER defaults to $SIGNOFF_DIR)
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import clockmeas as cm  # noqa: E402
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def edges_of(data, name, supply):
+    level = 0.5 * float(np.max(supply))
+    value = cm.column(data, name)
+    time = cm.column(data, "time")
+    return cm.crossings(time, value, level, True), cm.crossings(time, value, level, False)
+
+
+def osc(folder):
+    data = cm.read_wrdata(os.path.join(folder, "osc.dat"))
+    time = cm.column(data, "time")
+    supply = cm.column(data, "vdd")
+    current = cm.column(data, "idd")
+    clk_rise, clk_fall = edges_of(data, "clk", supply)
+    en_rise, en_fall = edges_of(data, "en", supply)
+    phi_rise, phi_fall = edges_of(data, "phi1", supply)
+
+    # events: end of the supply ramp, disable at clock high, re-enable, disable at clock low
+    ramp_end = time[np.nonzero(supply >= 0.999 * np.max(supply))[0][0]]
+    if len(en_fall) != 2 or len(en_rise) < 1:
+        raise cm.MeasureError(f"en has {len(en_rise)} rising and {len(en_fall)} falling edges, expected 1 or 2 and 2")
+    reenable = en_rise[-1]
+    if not en_fall[0] < reenable < en_fall[1]:
+        raise cm.MeasureError("en edges out of order")
+
+    # locked window: cycles 100 to 200 after the ramp
+    start, stop = ramp_end + 1.0e-3, ramp_end + 2.0e-3
+    if stop > en_fall[0]:
+        raise cm.MeasureError("locked window runs into the first disable")
+    final = cm.frequency(clk_rise, start, stop)
+    locked = cm.window(clk_rise, start, stop)
+    idd = -cm.average(time, current, locked[0], locked[-1])
+
+    ramp_cycles = cm.settle_cycles(clk_rise, ramp_end, final, stop=en_fall[0])
+    reenable_cycles = cm.settle_cycles(clk_rise, reenable, final, stop=en_fall[1])
+    first_edge = cm.window(clk_rise, reenable, en_fall[1])
+    pulse = cm.shortest_pulse(clk_rise, clk_fall, ramp_end, time[-1])
+
+    # stopped state: clock level in the middle of the power-down and at the end
+    middle = 0.5 * (en_fall[0] + reenable)
+    level = 0.5 * float(np.max(supply))
+    stopped_high = int(np.interp(middle, time, cm.column(data, "clk")) > level or cm.column(data, "clk")[-1] > level)
+
+    show("freq_khz", final / 1e3)
+    show("idd_ua", idd * 1e6)
+    show("settle_cycles", max(ramp_cycles, reenable_cycles) if not math.isinf(max(ramp_cycles, reenable_cycles)) else 9999)
+    show("settle_ramp_cycles", ramp_cycles if not math.isinf(ramp_cycles) else 9999)
+    show("settle_reenable_cycles", reenable_cycles if not math.isinf(reenable_cycles) else 9999)
+    show("first_edge_us", (first_edge[0] - reenable) * 1e6 if len(first_edge) else 9999)
+    show("phi1_duty_pct", 100 * cm.duty(phi_rise, phi_fall, start, stop))
+    show("clk_min_pulse_us", pulse * 1e6)
+    show("stopped_high", stopped_high)
+
+
+# tones and window of benches/loop.sp
+LOOP_TONES = (1000.0, 2000.0, 3000.0, 4000.0, 6000.0, 8000.0)
+LOOP_WINDOW = (0.6e-3, 1.6e-3)
+
+
+def loop(folder):
+    data = cm.read_wrdata(os.path.join(folder, "loop.dat"))
+    time = cm.column(data, "time")
+    gain = cm.return_ratio(time, cm.column(data, "x"), cm.column(data, "y"), LOOP_TONES, *LOOP_WINDOW)
+    crossover, margin = cm.crossover(LOOP_TONES, gain)
+    clk = cm.column(data, "clk")
+    rise = cm.crossings(time, clk, 0.5 * float(np.max(clk)), True)
+    clock = cm.frequency(rise, *LOOP_WINDOW)
+    show("pm_deg", margin)
+    show("fc_hz", crossover)
+    show("f_over_fc", clock / crossover)
+    for tone, value in zip(LOOP_TONES, gain):
+        show(f"gain_db_{int(tone)}", 20 * math.log10(abs(value)))
+
+
+BENCHES = {"osc": osc, "loop": loop}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("measure.py: no folder and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](folder)
+    except cm.MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,70 @@
+turtle-tick ota bench
+* ota at trim code 8, loaded by the vco's tuning input: gain, unity-gain frequency, phase margin and current in the quasi-open-loop circuit, slew in the follower (section 2 of a paper on teaching the optimisation of integrated analog circuits with SPICE simulations)
+
+.include ../blocks/ota.sp
+.include ../blocks/bias.sp
+.include ../blocks/vco.sp
+
+vsup vdd 0 {vdd}
+vqol vddq 0 {vdd}
+
+* bias from the reference; itc has no device yet and goes to the r branch level
+xbias vdd 0 run vbp vbn itc bias_ok bias
+ritc itc 0 2meg
+cwvbp vbp 0 50f
+
+* run high, trim code 8
+rrun run vdd 10k
+rt0 t0 0 10k
+rt1 t1 0 10k
+rt2 t2 0 10k
+rt3 t3 vdd 10k
+
+* quasi-open-loop; the paper's 1000 kohm would load rout (about 1 Gohm)
+xqol vddq 0 run vbp t0 t1 t2 t3 qinp qinn qout ota
+vqinp qinp 0 dc 0.2 ac 1
+rqfb qout qfb 1e12
+vqshift qfb qinn dc 0.7
+cqfb qinn 0 1
+* the vco's tuning input, and the wire load
+xqvco vdd 0 run vbn qout qring vco
+cqwire qout 0 0.3p
+
+* follower, 0.2 V steps
+xfol vdd 0 run vbp t0 t1 t2 t3 finp finn fout ota
+vfinp finp 0 pulse(0.15 0.35 0.1m 1u 1u 0.5m 1m)
+vfshift fout finn dc 0.7
+xfvco vdd 0 run vbn fout fring vco
+cfwire fout 0 0.3p
+
+.nodeset v(qout)=0.9 v(fout)=0.85 v(vbp)=0.74 v(vbn)=0.55
+
+.save v(qout) v(fout) v(qinn) i(vqol)
+
+.control
+set num_threads=1
+op
+let idd_na = -i(vqol)*1e9
+print idd_na
+
+ac dec 20 1m 1meg
+let ph = cph(v(qout))*180/pi
+meas ac m_gain find vdb(qout) at=1m
+meas ac m_ugf when vdb(qout)=0
+meas ac m_phase find ph at=m_ugf
+let gain_db = m_gain
+let ugf_hz = m_ugf
+let pm_deg = 180 + m_phase
+print gain_db ugf_hz pm_deg
+
+* slew between 10 and 50 % of each step, where the pair is fully switched
+tran 1u 1m 0 1u
+meas tran m_r1 when v(fout)=0.87 rise=1
+meas tran m_r2 when v(fout)=0.95 rise=1
+meas tran m_f1 when v(fout)=1.03 fall=1
+meas tran m_f2 when v(fout)=0.95 fall=1
+let sr_pos_vpms = 0.08/(m_r2-m_r1)/1000
+let sr_neg_vpms = 0.08/(m_f2-m_f1)/1000
+print sr_pos_vpms sr_neg_vpms
+.endc
+.end

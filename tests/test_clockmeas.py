@@ -1,0 +1,184 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import clockmeas as cm  # noqa: E402
+
+
+def square(period, high, stop, edge=1e-9, phase=0.0, seed=1):
+    """A clock with linear edges, sampled on an uneven grid as a simulator would."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.2, 1.0, int(4 * stop / period * 50)) * period / 50
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= stop]
+    corners = []
+    t = phase
+    while t < stop + period:
+        corners += [(t, 0.0), (t + edge, 1.8), (t + high, 1.8), (t + high + edge, 0.0)]
+        t += period
+    ct, cv = zip(*corners)
+    grid = np.union1d(time, [c for c in ct if c <= stop])
+    return grid, np.interp(grid, ct, cv)
+
+
+def test_frequency_known_answer():
+    time, value = square(10e-6, 4e-6, 1e-3)
+    rise = cm.crossings(time, value, 0.9, True)
+    assert cm.frequency(rise, 0.1e-3, 0.9e-3) == pytest.approx(100e3, rel=1e-4)
+
+
+def test_rising_and_falling_edges_are_not_swapped():
+    time, value = square(10e-6, 3e-6, 0.1e-3)
+    rise = cm.crossings(time, value, 0.9, True)
+    fall = cm.crossings(time, value, 0.9, False)
+    assert rise[0] == pytest.approx(0.5e-9, abs=1e-10)
+    assert fall[0] == pytest.approx(3.0005e-6, abs=1e-10)
+
+
+def test_duty_known_answer():
+    time, value = square(10e-6, 3e-6, 0.2e-3)
+    rise = cm.crossings(time, value, 0.9, True)
+    fall = cm.crossings(time, value, 0.9, False)
+    assert cm.duty(rise, fall, 0, 0.2e-3) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_shortest_pulse_finds_a_runt_of_either_level():
+    rise = np.array([0.0, 10.0, 20.0, 30.0])
+    fall = np.array([5.0, 12.0, 25.0])
+    assert cm.shortest_pulse(rise, fall, 0, 40) == pytest.approx(2.0)
+    fall = np.array([5.0, 15.0, 29.0])
+    assert cm.shortest_pulse(rise, fall, 0, 40) == pytest.approx(1.0)
+
+
+def test_average_of_a_known_current():
+    time = np.linspace(0, 1e-3, 1001)
+    current = 1e-6 + 1e-6 * np.sign(np.sin(2 * np.pi * 1e4 * time))
+    assert cm.average(time, current, 0, 1e-3) == pytest.approx(1e-6, rel=1e-2)
+    assert cm.average(time, 2 * current, 0, 1e-3) == pytest.approx(2e-6, rel=1e-2)
+    with pytest.raises(cm.MeasureError):
+        cm.average(time, current, 0, 2e-3)
+
+
+def chirp_edges(settled_at, count=80, final=100e3):
+    """Rising edges whose periods are 10 % slow until edge settled_at, then exact."""
+    periods = [1.1 / final if n + 1 < settled_at else 1 / final for n in range(count)]
+    return np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def test_settle_cycles_known_answer():
+    edges = chirp_edges(12)
+    assert cm.settle_cycles(edges, 0, 100e3) == 12
+    edges = chirp_edges(30)
+    assert cm.settle_cycles(edges, 0, 100e3) == 30
+    assert cm.settle_cycles(chirp_edges(1), 0, 100e3) == 1
+
+
+def test_settle_cycles_worst_of_two_cases_in_both_orders():
+    short, long = chirp_edges(12), chirp_edges(30)
+    first = max(cm.settle_cycles(short, 0, 100e3), cm.settle_cycles(long, 0, 100e3))
+    second = max(cm.settle_cycles(long, 0, 100e3), cm.settle_cycles(short, 0, 100e3))
+    assert first == second == 30
+
+
+def test_settle_cycles_counts_from_start_and_fails_a_dead_clock():
+    edges = chirp_edges(30)
+    assert cm.settle_cycles(edges, edges[9] - 1e-9, 100e3) == 21
+    assert math.isinf(cm.settle_cycles(np.array([1e-3]), 0, 100e3))
+
+
+def test_settle_cycles_tolerance_is_two_percent():
+    periods = [1.019e-5] * 20 + [1.021e-5] + [1e-5] * 20
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    assert cm.settle_cycles(edges, 0, 100e3) == 22
+
+
+def write(path, text):
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "run.dat"
+    write(path, " time  clk \n 0 0\n 1e-6 1.8\n")
+    data = cm.read_wrdata(path)
+    assert list(data) == ["time", "clk"]
+    assert data["clk"][1] == 1.8
+
+
+def test_missing_or_garbled_data_fails(tmp_path):
+    with pytest.raises(cm.MeasureError):
+        cm.read_wrdata(tmp_path / "absent.dat")
+    path = tmp_path / "garbled.dat"
+    write(path, " time clk\n 0 0\n 1e-6 nonsense\n")
+    with pytest.raises(cm.MeasureError):
+        cm.read_wrdata(path)
+    write(path, " time clk\n 0 0 0\n")
+    with pytest.raises(cm.MeasureError):
+        cm.read_wrdata(path)
+    write(path, "")
+    with pytest.raises(cm.MeasureError):
+        cm.read_wrdata(path)
+    with pytest.raises(cm.MeasureError):
+        cm.column({"time": np.zeros(2)}, "clk")
+
+
+TONES = (500.0, 1000.0, 1500.0, 2000.0, 3000.0, 4000.0, 6000.0)
+
+
+def loop_signals(fc, pole, sign=1.0, stop=2.8e-3):
+    """x with seven tones; y = -T x for T = (wc/s) / (1 + s/wp), sampled unevenly."""
+    rng = np.random.default_rng(3)
+    time = np.sort(np.concatenate(([0.0, stop], rng.uniform(0, stop, 60000))))
+    x = np.zeros_like(time)
+    y = np.zeros_like(time)
+    for k, f in enumerate(TONES):
+        s = 2j * np.pi * f
+        gain = (2 * np.pi * fc / s) / (1 + s / (2 * np.pi * pole))
+        wave = np.exp(1j * (2 * np.pi * f * time + np.pi * k * k / 7))
+        x += 1.5e-3 * wave.real
+        y += (-sign * 1.5e-3 * gain * wave).real
+    return time, x, y
+
+
+def exact_margin(fc, pole):
+    lo, hi = fc / 10, fc * 10
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        magnitude = (fc / mid) / math.sqrt(1 + (mid / pole) ** 2)
+        lo, hi = (mid, hi) if magnitude > 1 else (lo, mid)
+    return mid, 90 - math.degrees(math.atan(mid / pole))
+
+
+def test_loop_margin_known_answer():
+    time, x, y = loop_signals(2000.0, 6000.0)
+    gain = cm.return_ratio(time, x, y, TONES, 0.8e-3, 2.8e-3)
+    crossing, margin = cm.crossover(TONES, gain)
+    exact_f, exact_pm = exact_margin(2000.0, 6000.0)
+    assert crossing == pytest.approx(exact_f, rel=0.03)
+    assert margin == pytest.approx(exact_pm, abs=1.5)
+
+
+def test_loop_crossover_follows_a_doubled_gain():
+    time, x, y = loop_signals(1000.0, 6000.0)
+    low, _ = cm.crossover(TONES, cm.return_ratio(time, x, y, TONES, 0.8e-3, 2.8e-3))
+    time, x, y = loop_signals(2000.0, 6000.0)
+    high, _ = cm.crossover(TONES, cm.return_ratio(time, x, y, TONES, 0.8e-3, 2.8e-3))
+    assert low == pytest.approx(exact_margin(1000.0, 6000.0)[0], rel=0.03)
+    assert high == pytest.approx(exact_margin(2000.0, 6000.0)[0], rel=0.03)
+
+
+def test_loop_sign_swap_is_not_a_margin():
+    time, x, y = loop_signals(2000.0, 6000.0, sign=-1.0)
+    gain = cm.return_ratio(time, x, y, TONES, 0.8e-3, 2.8e-3)
+    _, margin = cm.crossover(TONES, gain)
+    assert abs(margin - exact_margin(2000.0, 6000.0)[1]) > 90
+
+
+def test_loop_without_crossing_fails():
+    time, x, y = loop_signals(100.0, 6000.0)
+    with pytest.raises(cm.MeasureError):
+        cm.crossover(TONES, cm.return_ratio(time, x, y, TONES, 0.8e-3, 2.8e-3))
