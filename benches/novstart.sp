@@ -29,8 +29,8 @@ c2b bphi1b 0 20f
 c3b bphi2 0 20f
 c4b bphi2b 0 20f
 * forced start: clk = 1, run = 0
-.ic v(xa.q)={vdd} v(xa.sf)=0 v(xa.s1)=0 v(xa.l1)=0 v(xa.runb)={vdd} v(run)=0
-.ic v(xb.q)={vdd} v(xb.sf)=0 v(xb.s1)=0 v(xb.l1)=0 v(xb.runb)={vdd} v(brun)=0
+.ic v(xa.q)={vdd} v(xa.sf)=0 v(xa.n1)={vdd} v(xa.n2)=0 v(xa.n3)={vdd} v(xa.n4)={vdd} v(xa.runb)={vdd} v(run)=0
+.ic v(xb.q)={vdd} v(xb.sf)=0 v(xb.n1)={vdd} v(xb.n2)=0 v(xb.n3)={vdd} v(xb.n4)={vdd} v(xb.runb)={vdd} v(brun)=0
 .save v(clk) v(bclk) v(phi1) v(phi2) i(vdda)
 .tran 1n 100u
 .control

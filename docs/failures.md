@@ -1,0 +1,66 @@
+# Design failures
+
+Each entry gives what was seen, its cause and the fix.
+
+## Divider toggled on both ring edges in the whole circuit
+The toggle flop in nov divided correctly with a pulse source on ring but toggled or skipped
+edges once the vco drove it. Two causes were found. ngspice's default charge tolerance
+(chgtol = 1e-14 C) is larger than the charge on a femtofarad logic node, so the step control
+ignored those nodes. With that fixed, the trapezoidal rule still flipped the flop's internal
+latch in quiet stretches between edges (its point-to-point oscillation on stiff nodes), and Gear
+integration at reltol = 1e-3 skipped toggles. Fix: every bench runs with
+`reltol=1e-4 chgtol=1e-16 method=gear`, and the flop nodes carry 10 fF each. Runs at coarser
+settings (trapezoidal or Gear, reltol 2e-4 to 1e-3, 2 to 30 fF) all showed wrong edges within
+0.2 ms. The cost is about ten minutes of CPU a simulated millisecond of the whole circuit.
+
+## Master-slave flop raced on slow clock edges
+The first nov flop was a transmission-gate master-slave clocked by ring and its inverse; with
+15 ns ring edges both latches were open together. Fix: an edge-triggered six-NAND flop clocked
+by a sharpened copy of ring (an l = 1 inverter, then a minimum inverter), because the flop's
+NAND3 inputs have different thresholds and a slow falling clock can set it.
+
+## vctrl preset fought by the OTA
+The preset replica set vctrl to 0.33 V instead of 0.72 V: with vc charging freely before the
+first clock, the OTA's input pair steered its whole tail into the load diode, and the second
+stage sank about 65 nA against the replica's 50 nA. Fix: the OTA's second stage is switched off
+while its run input is low, so the replica alone drives vctrl during the preset.
+
+## vctrl preset too slow for the hand-over
+One replica (50 nA, about 5 Mohm source impedance) charged the Miller capacitor on vctrl with a
+time constant near 25 us, and bias_ok ended the preset 4 us after run. Fix: two replicas in
+parallel (100 nA), and bias_ok held off by one unit into 1 pF (about 40 us at tt). The hold-off
+moves the reference by more than 2 % when bias_ok rises, which lengthens bias.settle_us.
+
+## Ring in a small-swing oscillation
+The vco at first oscillated at about 650 kHz with 500 nA: the l = 0.5 stage switches both
+carried the full starving current over most of the swing, and the degeneration was too short.
+Fix: stage switches at l = 1, Rdeg at l = 4800, and the ring parked while run is low.
+
+## Ring never started from a DC operating point with run high
+With run high at t = 0 the operating point is the ring's metastable point. Fix: every bench
+raises en (and with it run) after the operating point, as the real start-up does.
+
+## Restorer current
+The restorer drew 23 nA while its internal node crept into the output inverter's conduction
+band. Fix: its starvers at three times the stage current (16 nA).
+
+## Quasi-open-loop gain read 38 dB
+The 1000 kohm DC feedback of the reference bench loaded the OTA's second stage (about 1 Gohm
+output resistance). Fix: 1 Tohm with the same 1 F.
+
+## Narrow and long devices
+A w = 4 PMOS gave 1.6 times a w = 1 unit, not 4 (narrow-width effect), and w = 1.33 gave 1.06
+times. Fix: every mirror is built from repeated w = 1 fingers, with ratios set by count or by
+length. Lengths above 20.2 um have no model: long devices are series stacks. nfet and pfet of
+w = 0.42 with l from 8 to 20 um stop the ss corner (negative Pclm): none is used.
+
+## OTA tail trim
+A fixed tail plus 1, 2, 4, 8 weights can only follow 1.115^(code-8) within 20 to 25 %. Fix: t3
+adds a scaled copy of the whole trimmed stack, which brings the worst error to -6.7 %.
+
+## Bias start-up
+A hard start-up kick on vbp overshot to about 900 nA with a 60 to 90 us tail, and a split kick
+to vss latched the reference at 0.7 to 1 uA with bias_ok low. Fix: the start-up moves charge
+from vbp into vbn, the sense has a four-unit pull-up, and an off NMOS's leakage holds the sense
+low while the reference is dead (without it the sense floated up during a slow ramp at ss_cold).
+The bias bench needs Gear integration: the trapezoidal rule made the measured current ring.
