@@ -3,7 +3,7 @@ CONFIG := signoff/turtle_tick.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: typ corners mc ota loop bias line tempco trim test unit
+.PHONY: typ corners mc ota loop loop-codes bias line tempco trim test unit
 
 typ:
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
@@ -17,6 +17,10 @@ corners:
 
 mc:
 	$(SIGNOFF) sim $(CONFIG) mc --corner tt --samples 30
+
+# loop margin at the ends of the trim, outside CI
+loop-codes:
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --at code=0,15
 
 ota loop bias line tempco trim:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)

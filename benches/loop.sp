@@ -31,10 +31,16 @@ cwp1b phi1b 0 10f
 cwp2 phi2 0 10f
 cwp2b phi2b 0 10f
 
-rt0 t0 0 10k
-rt1 t1 0 10k
-rt2 t2 0 10k
-rt3 t3 vdd 10k
+* trim code through pin resistance: code 8, or another by --at code=N (make loop-codes)
+.param code=8
+vt0 b0 0 {vdd * (code - 2 * floor(code / 2))}
+vt1 b1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vt2 b2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vt3 b3 0 {vdd * floor(code / 8)}
+rt0 b0 t0 10k
+rt1 b1 t1 10k
+rt2 b2 t2 10k
+rt3 b3 t3 10k
 xff clk 0 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 ven ensrc 0 pwl(0 0 10u 0 10.01u {vdd})
 ren ensrc en 10k

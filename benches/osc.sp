@@ -19,11 +19,11 @@ rt3 t3 tie 10k
 xff clk 0 0 0 tie tie q sky130_fd_sc_hd__dfxtp_1
 
 * en: high with the supply; armed at 3 ms, falls once clk is high; back at 4 ms;
-* armed at 4.7 ms, falls once clk is low; 10 kohm and 1 pF give a 10 ns edge
+* armed at 4.45 ms, falls once clk is low; 10 kohm and 1 pF give a 10 ns edge
 barm1 0 arm1 i = 1u * u(time - 3m) * u(v(clk) - 0.5 * v(tie)) * u(1 - v(arm1))
 carm1 arm1 0 1p
 rarm1 arm1 0 1t
-barm2 0 arm2 i = 1u * u(time - 4.7m) * u(0.5 * v(tie) - v(clk)) * u(1 - v(arm2))
+barm2 0 arm2 i = 1u * u(time - 4.45m) * u(0.5 * v(tie) - v(clk)) * u(1 - v(arm2))
 carm2 arm2 0 1p
 rarm2 arm2 0 1t
 bensrc ensrc 0 v = v(tie) * (1 - u(v(arm1) - 0.5) + u(time - 4m)) * (1 - u(v(arm2) - 0.5))
@@ -34,7 +34,7 @@ cen en 0 1p
 
 .control
 set num_threads=1
-tran 50n 4.8m 0 100n
+tran 50n 4.55m 0 100n
 let time = time
 let vdd = v(vdd)
 let en = v(en)

@@ -37,10 +37,12 @@ xboost6 boost6 vbp boost5 vdd sky130_fd_pr__pfet_01v8 w=1 l=13.9 ad=0.29 as=0.29
 xboost7 tail vbp boost6 vdd sky130_fd_pr__pfet_01v8 w=1 l=13.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * first stage: gbw = gm1/(2 pi cc), about 3.3 kHz
-xpair_inn diode inn tail tail sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 36 um2, own well
-xpair_inp first inp tail tail sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 36 um2, own well
-xload_diode diode diode vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 36 um2
-xload_out first diode vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 36 um2
+xpair_inn diode inn tail tail sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 144 um2: offset sets the mismatch row
+xpair_inp first inp tail tail sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 144 um2, own well
+xload_diode diode diode dmid vss sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 144 um2 as two in series
+xload_diode2 dmid diode vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xload_out first diode omid vss sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 144 um2 as two in series
+xload_out2 omid diode vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * second stage
 xdrive out first drive vss sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ vgs equals the diode's: no offset

@@ -11,7 +11,13 @@ latch in quiet stretches between edges (its point-to-point oscillation on stiff 
 integration at reltol = 1e-3 skipped toggles. Fix: every bench runs with
 `reltol=1e-4 chgtol=1e-16 method=gear`, and the flop nodes carry 10 fF each. Runs at coarser
 settings (trapezoidal or Gear, reltol 2e-4 to 1e-3, 2 to 30 fF) all showed wrong edges within
-0.2 ms. The cost is about ten minutes of CPU a simulated millisecond of the whole circuit.
+0.2 ms. At reltol = 1e-3 the whole cascade from ring to q switched inside one 25 ns step, and
+with the capacitor currents that small against the gates' the output latch settled in either
+state. A kit flip-flop (sky130_fd_sc_hd__dfrbp_1) in place of the six-NAND flop failed the
+same way. Only the local truncation tolerance matters: reltol = 1e-3 with trtol = 1 divides
+correctly, trtol = 2 does not. Device bypass (`bypass=1`) changes no edge over 0.4 ms and
+saves about a quarter of the time, which is still about 15 minutes of CPU a simulated
+millisecond of the whole circuit on a loaded machine.
 
 ## Master-slave flop raced on slow clock edges
 The first nov flop was a transmission-gate master-slave clocked by ring and its inverse; with
@@ -64,3 +70,26 @@ to vss latched the reference at 0.7 to 1 uA with bias_ok low. Fix: the start-up 
 from vbp into vbn, the sense has a four-unit pull-up, and an off NMOS's leakage holds the sense
 low while the reference is dead (without it the sense floated up during a slow ramp at ss_cold).
 The bias bench needs Gear integration: the trapezoidal rule made the measured current ring.
+
+## CI over its time limit
+With every bench on the whole circuit, CI needed about 58 simulated milliseconds, near 900
+CPU-minutes, more than eight cores give in two hours, and the first runs of osc, line, tempco
+and loop stopped at signoff's 30-minute default. Fix: the mc and trim benches lock the core
+(rcnet and OTA, with bias) to a bench oscillator that follows vctrl with the vco's gain, since
+the locked frequency is the core's alone; the whole-circuit benches keep their own run limits
+(`minutes`), and osc ends 0.25 ms sooner.
+
+## Bench oscillator's cycle counter started at 2220
+The counter is a 1 F capacitor charged by the frequency. Its leak of 1e15 ohm left the
+operating point at a large value (a 1e-16 residue of the run gate times the leak). Fix: the
+counter is emptied while run is low.
+
+## Trim bench ended in an error after its whole run
+ngspice's vecmin and vecmax take a vector; min and max take two arguments. The trim deck
+called min on a vector, so a 15-minute run gave no figure. Fix: vecmin.
+
+## Frequency error sigma 1.71 % before trim
+The mismatch row was missed at 1.71 % (limit 1.5 %) with a 36 um2 input pair and load, and
+80 um2 a branch. With the OTA's pair and load at 144 um2 it fell to 1.49 %, which put most of
+the rest in the branch sources. Fix: both (the branch sources as eight strings of two units,
+320 um2 a branch).
