@@ -60,6 +60,14 @@ def frequency(edges, start, stop):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
+def frequency_before(edges, stop, cycles, start=0.0):
+    """Mean frequency over the last whole cycles that end at or before stop."""
+    inside = window(edges, start, stop)
+    if len(inside) < cycles + 1:
+        raise MeasureError(f"fewer than {cycles + 1} edges between {start} and {stop}")
+    return cycles / (inside[-1] - inside[-1 - cycles])
+
+
 def settle_cycles(edges, start, final, tolerance=0.02, stop=math.inf):
     """Clock cycles from start until every later period is within tolerance of 1/final.
 

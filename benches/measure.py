@@ -90,7 +90,47 @@ def loop(folder):
         show(f"gain_db_{int(tone)}", 20 * math.log10(abs(value)))
 
 
-BENCHES = {"osc": osc, "loop": loop}
+# supply steps of benches/line.sp; each figure is the last 10 cycles before a step or the end
+LINE_STEPS = (0.5e-3, 0.95e-3)
+LINE_LEVELS = (1.8, 1.62, 1.98)
+
+
+def line(folder):
+    data = cm.read_wrdata(os.path.join(folder, "line.dat"))
+    time = cm.column(data, "time")
+    supply = cm.column(data, "vdd")
+    clk = cm.column(data, "clk")
+    rise = cm.crossings(time, clk, 0.5 * float(np.min(supply)), True)
+    frequencies = {}
+    for stop, level in zip(LINE_STEPS + (time[-1],), LINE_LEVELS):
+        if abs(np.interp(stop - 20e-6, time, supply) - level) > 0.01:
+            raise cm.MeasureError(f"supply is not {level} V before {stop * 1e3:.3g} ms")
+        frequencies[level] = cm.frequency_before(rise, stop, 10)
+    nominal = frequencies[1.8]
+    shift = 100 * (max(frequencies.values()) - min(frequencies.values())) / nominal
+    for level in LINE_LEVELS:
+        show(f"f_{int(round(level * 100))}_khz", frequencies[level] / 1e3)
+    show("shift_pct", shift)
+
+
+TEMPCO_TEMPS = (0, 35, 70)
+
+
+def tempco(folder):
+    frequencies = {}
+    for temp in TEMPCO_TEMPS:
+        data = cm.read_wrdata(os.path.join(folder, f"tempco_{temp}.dat"))
+        time = cm.column(data, "time")
+        clk = cm.column(data, "clk")
+        rise = cm.crossings(time, clk, 0.9, True)
+        frequencies[temp] = cm.frequency_before(rise, time[-1], 10)
+    shift = 100 * (max(frequencies.values()) - min(frequencies.values())) / frequencies[35]
+    for temp in TEMPCO_TEMPS:
+        show(f"f_{temp}_khz", frequencies[temp] / 1e3)
+    show("shift_pct", shift)
+
+
+BENCHES = {"osc": osc, "loop": loop, "line": line, "tempco": tempco}
 
 
 def main(argv):

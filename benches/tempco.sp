@@ -1,5 +1,6 @@
 turtle-tick tempco: frequency at 0, 35 and 70 C at 1.8 V, trim code 8, one short lock each
-* each lock starts from en at 10 us; frequency over clk cycles 39 to 49 after en
+* each lock starts from en at 10 us; frequency over the last 10 clk cycles before
+* 0.5 ms (benches/measure.py)
 
 .include ../blocks/turtle_tick.sp
 
@@ -18,24 +19,19 @@ cen en 0 1p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option temp=0
 tran 50n 0.5m 0 100n
-meas tran ta when v(clk)=0.9 td=0.39m rise=1
-meas tran tb when v(clk)=0.9 td=0.39m rise=11
-let f_0_khz = 10 / (tb - ta) / 1e3
+let clk = v(clk)
+wrdata tempco_0.dat clk
 option temp=35
 tran 50n 0.5m 0 100n
-meas tran ta when v(clk)=0.9 td=0.39m rise=1
-meas tran tb when v(clk)=0.9 td=0.39m rise=11
-let f_35_khz = 10 / (tb - ta) / 1e3
+let clk = v(clk)
+wrdata tempco_35.dat clk
 option temp=70
 tran 50n 0.5m 0 100n
-meas tran ta when v(clk)=0.9 td=0.39m rise=1
-meas tran tb when v(clk)=0.9 td=0.39m rise=11
-let f_70_khz = 10 / (tb - ta) / 1e3
-let fmax = max(f_0_khz, max(f_35_khz, f_70_khz))
-let fmin = min(f_0_khz, min(f_35_khz, f_70_khz))
-let shift_pct = 100 * (fmax - fmin) / f_35_khz
-print f_0_khz f_35_khz f_70_khz shift_pct
+let clk = v(clk)
+wrdata tempco_70.dat clk
 .endc
 .end

@@ -2,8 +2,8 @@ turtle-tick trim: frequency at each trim code 0 to 15, codes stepped inside one 
 * the core locks with bias as transistors; a bench oscillator stands in for vco and nov,
 * since the locked frequency is set by the core alone (see the mc bench).
 * code 0 for 0.55 ms from run at 10 us, then one code each 0.3 ms; frequency over the
-* last 5 clock cycles of each code; best_err_pct from 100 kHz, min_step_pct between
-* adjacent codes
+* last 5 whole cycles of each code, counted on the bench clock's phase; best_err_pct
+* from 100 kHz, min_step_pct between adjacent codes
 
 .include ../blocks/bias.sp
 .include ../blocks/core.sp
@@ -30,7 +30,7 @@ vrun runsrc 0 pwl(0 0 10u 0 10.01u {vdd})
 rrun runsrc run 10k
 cwrun run 0 30f
 
-.save v(phi1)
+.save v(ph)
 
 .control
 set num_threads=1
@@ -38,9 +38,12 @@ tran 100n 5.35m 0 200n
 let f = vector(16)
 let code = 0
 while code < 16
-  let tdv = 0.55e-3 + 0.3e-3 * code - 0.06e-3
-  meas tran ta when v(phi1)=0.9 td=$&tdv rise=1
-  meas tran tb when v(phi1)=0.9 td=$&tdv rise=6
+  let tend = 0.55e-3 + 0.3e-3 * code
+  meas tran phase find v(ph) at=$&tend
+  let first = floor(phase) - 5
+  let last = floor(phase)
+  meas tran ta when v(ph)=$&first
+  meas tran tb when v(ph)=$&last
   let f[code] = 5 / (tb - ta) / 1e3
   let code = code + 1
 end

@@ -65,7 +65,8 @@ current result of its test is in the review table of docs/review.md.
      - Full locks for every point need 115 to 450 core-minutes against a 30-minute CI.
      - medium
      - A simulated-time budget for each bench: supply and codes stepped inside one lock,
-       short locks for mismatch, faults on short benches.
+       faults on short benches. The whole circuit simulates at about 15 CPU-minutes a
+       millisecond, so mismatch and trim lock the core alone to a bench oscillator.
      - CI's wall time, printed by .ci/run
    * - SR1
      - The en latch is transparent only while clk is low and nothing resets the divide-by-two

@@ -182,3 +182,87 @@ def test_loop_without_crossing_fails():
     time, x, y = loop_signals(100.0, 6000.0)
     with pytest.raises(cm.MeasureError):
         cm.crossover(TONES, cm.return_ratio(time, x, y, TONES, 0.8e-3, 2.8e-3))
+
+
+def two_rate_clock(first, second, change, stop, start=10e-6):
+    """Rising edges at period 1/first until change, then at 1/second, as a sampled square."""
+    edges = [start]
+    while edges[-1] < stop:
+        edges.append(edges[-1] + 1.0 / (first if edges[-1] < change else second))
+    time = np.sort(np.concatenate([[0.0, stop]] + [[e - 1e-9, e + 1e-9, e + 0.4 / first, e + 0.4 / first + 2e-9] for e in edges]))
+    time = time[(time >= 0) & (time <= stop)]
+    value = np.zeros_like(time)
+    for e in edges:
+        value[(time >= e + 1e-9) & (time <= e + 0.4 / first)] = 1.8
+    return time, value
+
+
+def test_frequency_before_takes_the_cycles_before_the_step_only():
+    time, value = two_rate_clock(100e3, 80e3, 0.3e-3, 0.6e-3)
+    rise = cm.crossings(time, value, 0.9, True)
+    assert cm.frequency_before(rise, 0.3e-3, 10) == pytest.approx(100e3, rel=1e-3)
+    assert cm.frequency_before(rise, 0.6e-3, 10) == pytest.approx(80e3, rel=1e-3)
+    with pytest.raises(cm.MeasureError):
+        cm.frequency_before(rise, 0.05e-3, 10)
+
+
+def write_line(path, rates, stop=1.4e-3):
+    """line.dat with the supply at 1.8, 1.62 and 1.98 V and the clock at the given rates."""
+    steps = (0.5e-3, 0.95e-3)
+    edges = [10e-6]
+    while edges[-1] < stop:
+        segment = sum(edges[-1] >= s for s in steps)
+        edges.append(edges[-1] + 1.0 / rates[segment])
+    rows = []
+    for e in edges:
+        for t, v in ((e - 1e-9, 0.0), (e + 1e-9, 1.8), (e + 4e-6, 1.8), (e + 4.002e-6, 0.0)):
+            if t <= stop:
+                level = 1.8 if t < steps[0] else (1.62 if t < steps[1] else 1.98)
+                rows.append(f" {t:.12e} {level} {v}")
+    write(path, " time vdd clk\n" + "\n".join(rows) + "\n")
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def test_line_known_answer_in_both_orders(tmp_path, capsys):
+    import measure
+
+    write_line(tmp_path / "line.dat", (100e3, 99.5e3, 100.2e3))
+    measure.line(str(tmp_path))
+    got = figures(capsys)
+    assert got["f_162_khz"] == pytest.approx(99.5, rel=1e-4)
+    assert got["f_198_khz"] == pytest.approx(100.2, rel=1e-4)
+    assert got["shift_pct"] == pytest.approx(0.7, rel=1e-3)
+    write_line(tmp_path / "line.dat", (100e3, 100.2e3, 99.5e3))
+    measure.line(str(tmp_path))
+    got = figures(capsys)
+    assert got["f_162_khz"] == pytest.approx(100.2, rel=1e-4)
+    assert got["shift_pct"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_line_missing_or_short_data_fails(tmp_path):
+    import measure
+
+    with pytest.raises(cm.MeasureError):
+        measure.line(str(tmp_path))
+    write_line(tmp_path / "line.dat", (100e3, 99.5e3, 100.2e3), stop=0.9e-3)
+    with pytest.raises(cm.MeasureError):
+        measure.line(str(tmp_path))
+
+
+def test_tempco_known_answer_and_missing_temperature(tmp_path, capsys):
+    import measure
+
+    for temp, rate in ((0, 101e3), (35, 100e3), (70, 98.5e3)):
+        time, value = two_rate_clock(rate, rate, 1.0, 0.5e-3)
+        write(tmp_path / f"tempco_{temp}.dat", " time clk\n" + "\n".join(f" {t:.12e} {v}" for t, v in zip(time, value)) + "\n")
+    measure.tempco(str(tmp_path))
+    got = figures(capsys)
+    assert got["f_70_khz"] == pytest.approx(98.5, rel=1e-4)
+    assert got["shift_pct"] == pytest.approx(2.5, rel=1e-3)
+    os.remove(tmp_path / "tempco_35.dat")
+    with pytest.raises(cm.MeasureError):
+        measure.tempco(str(tmp_path))

@@ -55,14 +55,15 @@ on the pending list.
     make test    # the measurement code's tests, then signoff run on signoff/turtle_tick.toml
 
 `make ota`, `make loop`, `make mc` and the other bench names run one bench at tt
-(CORNER=ss_cold or ff_hot for the others).
+(CORNER=ss_cold or ff_hot for the others). `make loop-codes` runs the loop bench at trim
+codes 0 and 15, which CI does not.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a block: bias, rcnet, ota, core, vco, nov, and the top turtle_tick |
-| benches/ | ngspice decks, one a bench, and the measurement code that reads their data (clockmeas.py, measure.py) |
+| benches/ | ngspice decks, one a bench, the bench oscillator that locks the core alone (bench_clock.sp), and the measurement code that reads the decks' data (clockmeas.py, measure.py) |
 | signoff/ | the sign-off configuration, the locked limits (copied unchanged) and the pending list |
 | tests/ | tests of the measurement code; tests/faults holds the planted faults |
 | docs/ | review table and design failures |
