@@ -93,3 +93,12 @@ The mismatch row was missed at 1.71 % (limit 1.5 %) with a 36 um2 input pair and
 80 um2 a branch. With the OTA's pair and load at 144 um2 it fell to 1.49 %, which put most of
 the rest in the branch sources. Fix: both (the branch sources as eight strings of two units,
 320 um2 a branch).
+
+## Divider toggled on both ring edges at 1.98 V and 70 C (open)
+The line bench at tt and 70 C showed 106 kHz at 1.98 V against 97.7 kHz at 1.8 V. Saved
+waveforms show clean full-swing ring edges, with clk toggling on falling ring edges as well
+from about 150 us, so the loop hunts between about 85 and 120 kHz. The same deck with
+trtol = 1 divides correctly over 0.25 ms, so the cause is the simulator's truncation tolerance
+at this corner, as in the first divider failure above. trtol = 1 costs about 1.5 times the CPU
+time, which CI cannot afford with the present benches, so the rows run at 1.98 V and 70 C are
+listed as open.
