@@ -37,6 +37,8 @@ vfshift fout finn dc 0.7
 xfvco vdd 0 run vbn fout fring vco
 cfwire fout 0 0.3p
 
+* device bypass lets the operating point settle falsely (vbp at 0.26 V, 6 mA from vddq)
+.option bypass=0
 .nodeset v(qout)=0.9 v(fout)=0.85 v(vbp)=0.74 v(vbn)=0.55
 
 .save v(qout) v(fout) v(qinn) i(vqol)

@@ -102,3 +102,9 @@ trtol = 1 divides correctly over 0.25 ms, so the cause is the simulator's trunca
 at this corner, as in the first divider failure above. trtol = 1 costs about 1.5 times the CPU
 time, which CI cannot afford with the present benches, so the rows run at 1.98 V and 70 C are
 listed as open.
+
+## OTA bench on a false operating point
+With device bypass on, the OTA bench's operating point ended with vbp at 0.26 V and 6 mA
+from the quasi-open-loop supply, after dynamic gmin stepping failed, and the AC figures were
+read around it. Fix: the OTA bench, the one that reads figures at an operating point, turns
+bypass off.
