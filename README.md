@@ -25,12 +25,38 @@ non-overlapping phases that switch Cs.
 
 ## Results
 
-Figures at tt, 1.8 V, 27 C, trim code 8, from the schematic (transistors with junction areas
-and estimated wire loads). Each names the bench that made it; the runs are `signoff sim
-signoff/turtle_tick.toml BENCH --corner tt`. The sign-off's own table is written to
-build/signoff/turtle_tick/spec/table.md by `make test`.
+Figures from the schematic (transistors with junction areas and estimated wire loads) at
+trim code 8. Run A is the sign-off run of 25 December 2026 (`signoff run
+signoff/turtle_tick.toml` in a clean clone); runs B are single benches of the same design
+(`signoff sim signoff/turtle_tick.toml BENCH --corner CORNER`), made where a bench changed
+after run A. The sign-off's own table is written to build/signoff/turtle_tick/spec/table.md
+by `make test`. No figure here is from a model or an extracted layout.
 
-RESULTS_TABLE
+| figure | tt, 1.8 V, 27 C | ss_cold, 1.62 V, 0 C | ff_hot, 1.98 V, 70 C | limit | run |
+|---|---|---|---|---|---|
+| frequency | 100.13 kHz | 82.34 kHz | 126.4 kHz (hunting) | 98 to 102 kHz at tt; 70 to 150 kHz | A, osc |
+| supply current, locked | 0.421 uA | 0.317 uA | 0.603 uA | 1.0 uA at tt (0.5 uA stretch) | A, osc |
+| start-up, worst of supply ramp and re-enable | 16 cycles | 15 cycles | 254 cycles (open) | 50 cycles | A, osc |
+| phi1 duty | 49.90 % | 49.87 % | 50.24 % | | A, osc |
+| clk_out's shortest pulse | 4.88 us | 6.00 us | 2.13 us | | A, osc |
+| loop phase margin, code 8 | 64.4 deg (fc 1.85 kHz, f/54) | 24.0 deg (open) | hunts at 1.98 V and 70 C, 3.8 deg read (open) | 50 deg | A, loop |
+| loop phase margin, codes 0 and 15 | 64.0 and 62.9 deg (f/54 and f/51) | not run | not run | 50 deg | B, `make loop-codes` |
+| OTA gain, UGF, phase margin | 85.7 dB, 3.29 kHz, 74.4 deg | 85.6 dB, 2.60 kHz, 75.6 deg | 85.9 dB, 4.41 kHz, 72.3 deg | 55 deg | B, ota |
+| OTA slew, rising and falling | 1.38, 1.29 V/ms | 1.06, 1.00 V/ms | 1.88, 1.75 V/ms | | B, ota |
+| reference settling | 47.8 us | 154.7 us (open) | 52.6 us (open) | 50 us | A, bias |
+| line shift, 1.62 to 1.98 V, at 0 C | 0.106 % | not measured | 0.145 % | 0.5 % | A, line |
+| line shift, 1.62 to 1.98 V, at 70 C | 8.6 % (open) | not measured | 1.52 % (open) | 0.5 % | A, line |
+| temperature shift, 0 to 70 C | 3.7 % (open) | not measured | not measured | 3 % | A, line's 1.8 V points |
+| frequency error sigma before trim, 30 samples | 0.706 % (mean +0.37 %) | | | 1.5 % | B, mc |
+| best trim code's error, smallest step | 0.74 %, 3.63 % | 0.70 %, 3.61 % | 1.22 %, 3.65 % | 2 %, above 0 | B, trim |
+| first clk edge, nov forced to clk = 1, run = 0 | 1.01 us | 1.01 us | 1.01 us | 10 us | A, novstart |
+
+The mc and trim benches lock the core (rcnet and OTA, with bias) to a bench oscillator that
+follows vctrl with the vco's gain, because the locked frequency is set by the core alone and
+the whole circuit costs about 15 CPU-minutes a simulated millisecond. At 1.98 V and 70 C the
+simulated divide-by-two toggles on both ring edges, so the loop hunts; the same deck with a
+tighter truncation tolerance (trtol = 1) divides correctly, and the rows run there stay open
+(docs/failures.md).
 
 What is not met or not built yet is listed, with its reason and best figure, in
 `signoff/pending`, which CI prints.
