@@ -82,4 +82,4 @@ current result of its test is in the review table of docs/review.md.
      - high
      - The OTA's tail follows the trim code (0.43 to 2.15 of code 8 against the ideal 0.42 to
        2.14), which holds the crossover near a fixed fraction of f.
-     - loop bench at code 8 at every corner; codes 0 and 15 are listed as open
+     - loop bench at code 8 at every corner; codes 0 and 15 by make loop-codes, run at tt
