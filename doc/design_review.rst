@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before circuit work, by reading and hand calculation. The first
 round produced DR1 to DR9, the second SR1 and SR2. Each case below held for the plan; the
-current result of its test is in the review table of docs/review.md.
+current result of its test is in the Review table.
 
 .. list-table::
    :header-rows: 1

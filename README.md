@@ -47,7 +47,7 @@ by `make test`. No figure here is from a model or an extracted layout.
 | line shift, 1.62 to 1.98 V, at 0 C | 0.106 % | not measured | 0.145 % | 0.5 % | B, line (tt); A (ff_hot) |
 | line shift, 1.62 to 1.98 V, at 70 C | 7.75 % (open) | not measured | 1.52 % (open) | 0.5 % | B, line (tt); A (ff_hot) |
 | temperature shift, 0 to 70 C | 3.75 % (open) | not measured | not measured | 3 % | B, tempco |
-| frequency error sigma before trim, 30 samples | 0.706 % (mean +0.37 %) | | | 1.5 % | B, mc |
+| frequency error sigma before trim, 30 samples | 0.706 % (mean +0.37 %) | | | 1.5 % | A, mc |
 | best trim code's error, smallest step | 0.74 %, 3.63 % | 0.70 %, 3.61 % | 1.22 %, 3.65 % | 2 %, above 0 | B, trim |
 | first clk edge, nov forced to clk = 1, run = 0 | 1.01 us | 1.01 us | 1.01 us | 10 us | A, novstart |
 
@@ -56,7 +56,7 @@ follows vctrl with the vco's gain, because the locked frequency is set by the co
 the whole circuit costs about 15 CPU-minutes a simulated millisecond. At 1.98 V and 70 C the
 simulated divide-by-two toggles on both ring edges, so the loop hunts; the same deck with a
 tighter truncation tolerance (trtol = 1) divides correctly, and the rows run there stay open
-(docs/failures.md).
+(see Design failures).
 
 What is not met or not built yet is listed, with its reason and best figure, in
 `signoff/pending`, which CI prints.

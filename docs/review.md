@@ -1,6 +1,6 @@
 # Review table
 
-Each case of the design review (doc/design_review.rst) is covered by a run or a test. Run A is
+Each case of the Design review is covered by a run or a test. Run A is
 the sign-off run of 25 December 2026 on the schematic (`signoff run signoff/turtle_tick.toml`
 in a clean clone); runs B are single benches of the same design, made where a bench changed
 after run A (`signoff sim signoff/turtle_tick.toml BENCH --corner CORNER`). What is open is
