@@ -108,3 +108,10 @@ With device bypass on, the OTA bench's operating point ended with vbp at 0.26 V 
 from the quasi-open-loop supply, after dynamic gmin stepping failed, and the AC figures were
 read around it. Fix: the OTA bench, the one that reads figures at an operating point, turns
 bypass off.
+
+## Line and tempco windows assumed 100 kHz
+The line and tempco decks measured 10 cycles from fixed times, which at 80 kHz (ss_cold) ran
+past the next supply step or the end of the run, and tempco lost each temperature's figure
+when the next transient opened a new plot. Fix: both decks write their clock to a file, and
+measure.py takes the last 10 whole cycles before each step or the end, wherever the frequency
+lies; trim counts the last 5 whole cycles of each code on the bench clock's phase.
