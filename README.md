@@ -29,7 +29,7 @@ Figures from the schematic (transistors with junction areas and estimated wire l
 trim code 8. Run A is the sign-off run of 25 December 2026 (`signoff run
 signoff/turtle_tick.toml` in a clean clone); runs B are single benches of the same design
 (`signoff sim signoff/turtle_tick.toml BENCH --corner CORNER`), made where a bench changed
-after run A. The sign-off's own table is written to build/signoff/turtle_tick/spec/table.md
+after run A; run C is the sign-off run of the final benches. The sign-off's own table is written to build/signoff/turtle_tick/spec/table.md
 by `make test`. No figure here is from a model or an extracted layout.
 
 | figure | tt, 1.8 V, 27 C | ss_cold, 1.62 V, 0 C | ff_hot, 1.98 V, 70 C | limit | run |
@@ -44,8 +44,8 @@ by `make test`. No figure here is from a model or an extracted layout.
 | OTA gain, UGF, phase margin | 85.7 dB, 3.29 kHz, 74.4 deg | 85.6 dB, 2.60 kHz, 75.6 deg | 85.9 dB, 4.41 kHz, 72.3 deg | 55 deg | B, ota |
 | OTA slew, rising and falling | 1.38, 1.29 V/ms | 1.06, 1.00 V/ms | 1.88, 1.75 V/ms | | B, ota |
 | reference settling | 47.8 us | 154.7 us (open) | 52.6 us (open) | 50 us | A, bias |
-| line shift, 1.62 to 1.98 V, at 0 C | 0.106 % | not measured | 0.145 % | 0.5 % | B, line (tt); A (ff_hot) |
-| line shift, 1.62 to 1.98 V, at 70 C | 7.75 % (open) | not measured | 1.52 % (open) | 0.5 % | B, line (tt); A (ff_hot) |
+| line shift, 1.62 to 1.98 V, at 0 C | 0.106 % | 0.595 % (open) | 0.145 % | 0.5 % | B, line (tt); C (ss_cold); A (ff_hot) |
+| line shift, 1.62 to 1.98 V, at 70 C | 7.75 % (open) | 0.287 % | 1.52 % (open) | 0.5 % | B, line (tt); C (ss_cold); A (ff_hot) |
 | temperature shift, 0 to 70 C | 3.75 % (open) | not measured | not measured | 3 % | B, tempco |
 | frequency error sigma before trim, 30 samples | 0.706 % (mean +0.37 %) | | | 1.5 % | A, mc |
 | best trim code's error, smallest step | 0.74 %, 3.63 % | 0.70 %, 3.61 % | 1.22 %, 3.65 % | 2 %, above 0 | B, trim |
