@@ -46,7 +46,7 @@ by `make test`. No figure here is from a model or an extracted layout.
 | reference settling | 47.8 us | 154.7 us (open) | 52.6 us (open) | 50 us | A, bias |
 | line shift, 1.62 to 1.98 V, at 0 C | 0.106 % | 0.595 % (open) | 0.145 % | 0.5 % | B, line (tt); C (ss_cold); A (ff_hot) |
 | line shift, 1.62 to 1.98 V, at 70 C | 7.75 % (open) | 0.287 % | 1.52 % (open) | 0.5 % | B, line (tt); C (ss_cold); A (ff_hot) |
-| temperature shift, 0 to 70 C | 3.75 % (open) | not measured | not measured | 3 % | B, tempco |
+| temperature shift, 0 to 70 C | 3.75 % (open) | 3.95 % (open) | not measured | 3 % | B, tempco (tt); C (ss_cold) |
 | frequency error sigma before trim, 30 samples | 0.706 % (mean +0.37 %) | | | 1.5 % | A, mc |
 | best trim code's error, smallest step | 0.74 %, 3.63 % | 0.70 %, 3.61 % | 1.22 %, 3.65 % | 2 %, above 0 | B, trim |
 | first clk edge, nov forced to clk = 1, run = 0 | 1.01 us | 1.01 us | 1.01 us | 10 us | A, novstart |
