@@ -44,8 +44,8 @@ by `make test`. No figure here is from a model or an extracted layout.
 | OTA gain, UGF, phase margin | 85.7 dB, 3.29 kHz, 74.4 deg | 85.6 dB, 2.60 kHz, 75.6 deg | 85.9 dB, 4.41 kHz, 72.3 deg | 55 deg | B, ota |
 | OTA slew, rising and falling | 1.38, 1.29 V/ms | 1.06, 1.00 V/ms | 1.88, 1.75 V/ms | | B, ota |
 | reference settling | 47.8 us | 154.7 us (open) | 52.6 us (open) | 50 us | A, bias |
-| line shift, 1.62 to 1.98 V, at 0 C | 0.106 % | 0.595 % (open) | 0.145 % | 0.5 % | B, line (tt); C (ss_cold); A (ff_hot) |
-| line shift, 1.62 to 1.98 V, at 70 C | 7.75 % (open) | 0.287 % | 1.52 % (open) | 0.5 % | B, line (tt); C (ss_cold); A (ff_hot) |
+| line shift, 1.62 to 1.98 V, at 0 C | 0.106 % | 0.595 % (open) | 0.162 % | 0.5 % | B, line (tt); C (ss_cold, ff_hot) |
+| line shift, 1.62 to 1.98 V, at 70 C | 7.75 % (open) | 0.287 % | 5.34 % (open) | 0.5 % | B, line (tt); C (ss_cold, ff_hot) |
 | temperature shift, 0 to 70 C | 3.75 % (open) | 3.95 % (open) | not measured | 3 % | B, tempco (tt); C (ss_cold) |
 | frequency error sigma before trim, 30 samples | 0.706 % (mean +0.37 %) | | | 1.5 % | A, mc |
 | best trim code's error, smallest step | 0.74 %, 3.63 % | 0.70 %, 3.61 % | 1.22 %, 3.65 % | 2 %, above 0 | B, trim |
