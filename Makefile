@@ -3,17 +3,20 @@ CONFIG := signoff/turtle_tick.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: typ corners mc ota loop loop-codes bias line tempco trim test unit
+CROSSINGS := ss_162_0,ss_162_70,ss_198_0,ss_198_70,ff_162_0,ff_162_70,ff_198_0,ff_198_70,sf_162_0,sf_162_70,sf_198_0,sf_198_70,fs_162_0,fs_162_70,fs_198_0,fs_198_70,ff_rchigh_198_70,ss_rclow_162_0
+JOBS ?= 6
+
+.PHONY: typ corners mc ota loop loop-codes bias line tempco trim test unit simtime
 
 typ:
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
 
+# every block's shortest bench and the short whole-circuit run at the crossings, outside CI;
+# the table goes to docs/corners.md
 corners:
-	for corner in tt ss_cold ff_hot; do \
-	  for bench in osc line tempco loop ota bias trim; do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
-	  done; \
-	done
+	$(SIGNOFF) sim benches/crossings.toml short bias ota vcotune novstart mc --samples 0 \
+	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings; \
+	$(PYTHON) benches/corners.py build/crossings > docs/corners.md
 
 mc:
 	$(SIGNOFF) sim $(CONFIG) mc --corner tt --samples 30
@@ -30,3 +33,7 @@ unit:
 
 test: unit
 	$(SIGNOFF) run $(CONFIG)
+
+# simulated, CPU and wall time of each run of the last sign-off run
+simtime:
+	$(PYTHON) benches/simtime.py build/signoff/turtle_tick

@@ -147,3 +147,49 @@ def crossover(tones, gain):
     logf = np.log(tones[index]) + share * (np.log(tones[index + 1]) - np.log(tones[index]))
     angle = phase[index] + share * (phase[index + 1] - phase[index])
     return float(np.exp(logf)), float(180.0 + angle)
+
+
+def divide_errors(ring, clk, start, stop, ratio=2):
+    """Clock periods between start and stop that do not span exactly ratio ring periods.
+
+    Each clock rising edge is matched to the nearest ring rising edge, which must lie within a
+    quarter of a ring period; a period whose edges are unmatched, or whose matched ring edges
+    are not ratio apart, is an error.
+    """
+    ring = window(ring, start, stop)
+    clk = window(clk, start, stop)
+    if len(ring) < 3 or len(clk) < 2:
+        raise MeasureError(f"{len(ring)} ring and {len(clk)} clock edges between {start} and {stop}")
+    quarter = 0.25 * float(np.median(np.diff(ring)))
+    index = np.clip(np.searchsorted(ring, clk), 1, len(ring) - 1)
+    nearest = np.where(clk - ring[index - 1] <= ring[index] - clk, index - 1, index)
+    matched = np.abs(clk - ring[nearest]) <= quarter
+    errors = 0
+    for k in range(len(clk) - 1):
+        if not (matched[k] and matched[k + 1]) or nearest[k + 1] - nearest[k] != ratio:
+            errors += 1
+    return errors
+
+
+def shortest_gap(rise_a, fall_a, rise_b, fall_b, start, stop):
+    """Shortest time from one phase's falling edge to the other's rising edge, start to stop.
+
+    A phase that rises while the other is still high gives a negative gap, the overlap.
+    """
+    gaps = []
+    for rise, other_rise, other_fall in ((rise_a, rise_b, fall_b), (rise_b, rise_a, fall_a)):
+        for t in window(rise, start, stop):
+            falls_before = other_fall[other_fall < t]
+            rises_before = other_rise[other_rise < t]
+            if len(falls_before) == 0 and len(rises_before) == 0:
+                continue
+            if len(rises_before) and (len(falls_before) == 0 or rises_before[-1] > falls_before[-1]):
+                falls_after = other_fall[other_fall >= t]
+                if len(falls_after) == 0:
+                    raise MeasureError(f"the other phase never falls after {t}")
+                gaps.append(t - falls_after[0])
+            else:
+                gaps.append(t - falls_before[-1])
+    if not gaps:
+        raise MeasureError("no phase edge in the window")
+    return min(gaps)

@@ -18,7 +18,7 @@ binj vx vy v = u(time - 0.45m) * 1.5m * (sin(6283.19 * (time - 0.45m) + 0.0000) 
 + + sin(18849.6 * (time - 0.45m) + 2.0944) + sin(25132.7 * (time - 0.45m) + 4.7124)
 + + sin(37699.1 * (time - 0.45m) + 8.3776) + sin(50265.5 * (time - 0.45m) + 13.0900))
 xvco vdd 0 run vbn vx ring vco
-xnov vdd 0 en ring phi1 phi1b phi2 phi2b clk run nov
+xnov vdd 0 vbn en ring phi1 phi1b phi2 phi2b clk run nov
 
 * wire loads as in the top level
 cwrun run 0 30f
@@ -57,5 +57,7 @@ let clk = v(clk)
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat x y clk
+* cpu time of the analyses, for the simulation table
+rusage time
 .endc
 .end

@@ -32,6 +32,8 @@ def osc(folder):
     clk_rise, clk_fall = edges_of(data, "clk", supply)
     en_rise, en_fall = edges_of(data, "en", supply)
     phi_rise, phi_fall = edges_of(data, "phi1", supply)
+    phi2_rise, phi2_fall = edges_of(data, "phi2", supply)
+    ring_rise, _ = edges_of(data, "ring", supply)
 
     # events: end of the supply ramp, disable at clock high, re-enable, disable at clock low
     ramp_end = time[np.nonzero(supply >= 0.999 * np.max(supply))[0][0]]
@@ -53,6 +55,10 @@ def osc(folder):
     reenable_cycles = cm.settle_cycles(clk_rise, reenable, final, stop=en_fall[1])
     first_edge = cm.window(clk_rise, reenable, en_fall[1])
     pulse = cm.shortest_pulse(clk_rise, clk_fall, ramp_end, time[-1])
+    errors = cm.divide_errors(ring_rise, clk_rise, ramp_end, en_fall[0]) + cm.divide_errors(
+        ring_rise, clk_rise, reenable, en_fall[1]
+    )
+    gap = cm.shortest_gap(phi_rise, phi_fall, phi2_rise, phi2_fall, start, stop)
 
     # stopped state: clock level in the middle of the power-down and at the end
     middle = 0.5 * (en_fall[0] + reenable)
@@ -67,6 +73,8 @@ def osc(folder):
     show("first_edge_us", (first_edge[0] - reenable) * 1e6 if len(first_edge) else 9999)
     show("phi1_duty_pct", 100 * cm.duty(phi_rise, phi_fall, start, stop))
     show("clk_min_pulse_us", pulse * 1e6)
+    show("divide_errors", errors)
+    show("phase_gap_ns", gap * 1e9)
     show("stopped_high", stopped_high)
 
 
@@ -90,9 +98,10 @@ def loop(folder):
         show(f"gain_db_{int(tone)}", 20 * math.log10(abs(value)))
 
 
-# supply steps of benches/line.sp; each figure is the last 10 cycles before a step or the end
-LINE_STEPS = (0.5e-3, 0.95e-3)
-LINE_LEVELS = (1.8, 1.62, 1.98)
+# supply steps of benches/line.sp; each figure is the last 10 cycles before a step or the end;
+# the last level returns to 1.8 V and is compared with the first
+LINE_STEPS = (0.6e-3, 1.03e-3, 1.46e-3)
+LINE_LEVELS = (1.8, 1.62, 1.98, 1.8)
 
 
 def line(folder):
@@ -101,16 +110,18 @@ def line(folder):
     supply = cm.column(data, "vdd")
     clk = cm.column(data, "clk")
     rise = cm.crossings(time, clk, 0.5 * float(np.min(supply)), True)
-    frequencies = {}
+    frequencies = []
     for stop, level in zip(LINE_STEPS + (time[-1],), LINE_LEVELS):
         if abs(np.interp(stop - 20e-6, time, supply) - level) > 0.01:
             raise cm.MeasureError(f"supply is not {level} V before {stop * 1e3:.3g} ms")
-        frequencies[level] = cm.frequency_before(rise, stop, 10)
-    nominal = frequencies[1.8]
-    shift = 100 * (max(frequencies.values()) - min(frequencies.values())) / nominal
-    for level in LINE_LEVELS:
-        show(f"f_{int(round(level * 100))}_khz", frequencies[level] / 1e3)
+        frequencies.append(cm.frequency_before(rise, stop, 10))
+    nominal = frequencies[0]
+    spread = frequencies[:3]
+    shift = 100 * (max(spread) - min(spread)) / nominal
+    for level, frequency in zip(LINE_LEVELS[:3], spread):
+        show(f"f_{int(round(level * 100))}_khz", frequency / 1e3)
     show("shift_pct", shift)
+    show("return_pct", 100 * (frequencies[3] - nominal) / nominal)
 
 
 TEMPCO_TEMPS = (0, 35, 70)
@@ -130,7 +141,27 @@ def tempco(folder):
     show("shift_pct", shift)
 
 
-BENCHES = {"osc": osc, "loop": loop, "line": line, "tempco": tempco}
+def short(folder):
+    data = cm.read_wrdata(os.path.join(folder, "short.dat"))
+    time = cm.column(data, "time")
+    supply = cm.column(data, "vdd")
+    current = cm.column(data, "idd")
+    clk_rise, _ = edges_of(data, "clk", supply)
+    ring_rise, _ = edges_of(data, "ring", supply)
+    en_rise, _ = edges_of(data, "en", supply)
+    if len(en_rise) != 1:
+        raise cm.MeasureError(f"en has {len(en_rise)} rising edges, expected 1")
+    final = cm.frequency_before(clk_rise, time[-1], 10)
+    last = cm.window(clk_rise, en_rise[0], time[-1])[-11:]
+    idd = -cm.average(time, current, last[0], last[-1])
+    cycles = cm.settle_cycles(clk_rise, en_rise[0], final)
+    show("freq_khz", final / 1e3)
+    show("idd_ua", idd * 1e6)
+    show("settle_cycles", cycles if not math.isinf(cycles) else 9999)
+    show("divide_errors", cm.divide_errors(ring_rise, clk_rise, en_rise[0], time[-1]))
+
+
+BENCHES = {"osc": osc, "loop": loop, "line": line, "tempco": tempco, "short": short}
 
 
 def main(argv):

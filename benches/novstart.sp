@@ -1,10 +1,12 @@
 novstart: nov alone from clk = 1, run = 0; start from en, phi1 duty, non-overlap gap, supply current
 .include ../blocks/nov.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param tstep=1n
 vdda vdda 0 {vdd}
 vddb vddb 0 {vdd}
 vddf vddf 0 {vdd}
+* reference unit for the starved delays: 25 nA into a unit diode
+ibias vddf vbn 25n
+xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ring: 200 kHz, 20 ns edges, through a source resistance
 vring rs 0 pulse(0 {vdd} 1u 20n 20n 2.48u 5u)
 rring rs ring 10k
@@ -13,8 +15,8 @@ vena ens 0 {vdd}
 rena ens ena 10k
 venb enbs 0 pwl(0 0 20u 0 20.01u {vdd})
 renb enbs enb 10k
-xa vdda 0 ena ring phi1 phi1b phi2 phi2b clk run nov
-xb vddb 0 enb ring bphi1 bphi1b bphi2 bphi2b bclk brun nov
+xa vdda 0 vbn ena ring phi1 phi1b phi2 phi2b clk run nov
+xb vddb 0 vbn enb ring bphi1 bphi1b bphi2 bphi2b bclk brun nov
 * loads: a flip-flop's clock pin and 50 fF of wire on clk, 20 fF on each phase
 xfa clk 0 0 0 vddf vddf qa sky130_fd_sc_hd__dfxtp_1
 xfb bclk 0 0 0 vddf vddf qb sky130_fd_sc_hd__dfxtp_1
@@ -29,10 +31,10 @@ c2b bphi1b 0 20f
 c3b bphi2 0 20f
 c4b bphi2b 0 20f
 * forced start: clk = 1, run = 0
-.ic v(xa.q)={vdd} v(xa.sf)=0 v(xa.n1)={vdd} v(xa.n2)=0 v(xa.n3)={vdd} v(xa.n4)={vdd} v(xa.runb)={vdd} v(run)=0
-.ic v(xb.q)={vdd} v(xb.sf)=0 v(xb.n1)={vdd} v(xb.n2)=0 v(xb.n3)={vdd} v(xb.n4)={vdd} v(xb.runb)={vdd} v(brun)=0
+.ic v(xa.s)=0 v(xa.q)={vdd} v(xa.qb)=0 v(xa.m)=0 v(xa.runb)={vdd} v(run)=0
+.ic v(xb.s)=0 v(xb.q)={vdd} v(xb.qb)=0 v(xb.m)=0 v(xb.runb)={vdd} v(brun)=0
 .save v(clk) v(bclk) v(phi1) v(phi2) i(vdda)
-.tran 1n 100u
+.tran 1n 100u 0 10n
 .control
 set num_threads=1
 run
@@ -99,5 +101,7 @@ if nw > 2
   let idd_na = -qa[n-1]/(tl-tf)/1n
 end
 print start_a_us start_b_us phi1_duty_pct gap_ns idd_na
+* cpu time of the analyses, for the simulation table
+rusage time
 .endc
 .end

@@ -68,5 +68,7 @@ meas tran m_f2 when v(fout)=0.95 fall=1
 let sr_pos_vpms = 0.08/(m_r2-m_r1)/1000
 let sr_neg_vpms = 0.08/(m_f2-m_f1)/1000
 print sr_pos_vpms sr_neg_vpms
+* cpu time of the analyses, for the simulation table
+rusage time
 .endc
 .end

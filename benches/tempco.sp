@@ -1,6 +1,6 @@
 turtle-tick tempco: frequency at 0, 35 and 70 C at 1.8 V, trim code 8, one short lock each
 * each lock starts from en at 10 us; frequency over the last 10 clk cycles before
-* 0.5 ms (benches/measure.py)
+* 0.8 ms, about ten loop time constants after the start (benches/measure.py)
 
 .include ../blocks/turtle_tick.sp
 
@@ -22,16 +22,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option temp=0
-tran 50n 0.5m 0 100n
+tran 50n 0.8m 0 100n
 let clk = v(clk)
 wrdata tempco_0.dat clk
 option temp=35
-tran 50n 0.5m 0 100n
+tran 50n 0.8m 0 100n
 let clk = v(clk)
 wrdata tempco_35.dat clk
 option temp=70
-tran 50n 0.5m 0 100n
+tran 50n 0.8m 0 100n
 let clk = v(clk)
 wrdata tempco_70.dat clk
+* cpu time of the analyses, for the simulation table
+rusage time
 .endc
 .end

@@ -1,8 +1,8 @@
 turtle-tick trim: frequency at each trim code 0 to 15, codes stepped inside one lock
 * the core locks with bias as transistors; a bench oscillator stands in for vco and nov,
 * since the locked frequency is set by the core alone (see the mc bench).
-* code 0 for 0.55 ms from run at 10 us, then one code each 0.3 ms; frequency over the
-* last 5 whole cycles of each code, counted on the bench clock's phase; best_err_pct
+* code 0 for 0.85 ms from run at 10 us (the start-up at ss_cold included), then one code
+* each 0.3 ms; frequency over the last 5 whole cycles of each code, counted on the bench clock's phase; best_err_pct
 * from 100 kHz, min_step_pct between adjacent codes
 
 .include ../blocks/bias.sp
@@ -11,34 +11,27 @@ turtle-tick trim: frequency at each trim code 0 to 15, codes stepped inside one 
 .include ../blocks/ota.sp
 .include bench_clock.sp
 
-vsup vdd 0 {vdd}
-xbias vdd 0 run vbp vbn itc bias_ok bias
-xcore vdd 0 run vbp itc bias_ok phi1 phi1b phi2 phi2b t0 t1 t2 t3 vctrl core
-xclock vdd 0 run vctrl ph phi1 phi1b phi2 phi2b bench_clock
+.include core_lock.sp
 
 * code bits through pin resistance
-vb0 b0 0 pulse(0 {vdd} 0.55m 10n 10n 0.3m 0.6m)
-vb1 b1 0 pulse(0 {vdd} 0.85m 10n 10n 0.6m 1.2m)
-vb2 b2 0 pulse(0 {vdd} 1.45m 10n 10n 1.2m 2.4m)
-vb3 b3 0 pulse(0 {vdd} 2.65m 10n 10n 2.4m 4.8m)
+vb0 b0 0 pulse(0 {vdd} 0.85m 10n 10n 0.3m 0.6m)
+vb1 b1 0 pulse(0 {vdd} 1.15m 10n 10n 0.6m 1.2m)
+vb2 b2 0 pulse(0 {vdd} 1.75m 10n 10n 1.2m 2.4m)
+vb3 b3 0 pulse(0 {vdd} 2.95m 10n 10n 2.4m 4.8m)
 rt0 b0 t0 10k
 rt1 b1 t1 10k
 rt2 b2 t2 10k
 rt3 b3 t3 10k
 
-vrun runsrc 0 pwl(0 0 10u 0 10.01u {vdd})
-rrun runsrc run 10k
-cwrun run 0 30f
-
 .save v(ph)
 
 .control
 set num_threads=1
-tran 100n 5.35m 0 200n
+tran 100n 5.65m 0 200n
 let f = vector(16)
 let code = 0
 while code < 16
-  let tend = 0.55e-3 + 0.3e-3 * code
+  let tend = 0.85e-3 + 0.3e-3 * code
   meas tran phase find v(ph) at=$&tend
   let first = floor(phase) - 5
   let last = floor(phase)
@@ -55,5 +48,7 @@ let f_code0_khz = f[0]
 let f_code8_khz = f[8]
 let f_code15_khz = f[15]
 print f_code0_khz f_code8_khz f_code15_khz best_err_pct min_step_pct
+* cpu time of the analyses, for the simulation table
+rusage time
 .endc
 .end

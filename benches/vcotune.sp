@@ -1,7 +1,6 @@
 vcotune: ring frequency and vco supply current against vctrl, loaded by nov; k_ring and vctrl at 200 kHz
 .include ../blocks/vco.sp
 .include ../blocks/nov.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 vddv vddv 0 {vdd}
 vddn vddn 0 {vdd}
 * run rises from the parked state at 1 us
@@ -13,7 +12,10 @@ ren ens en 10k
 vcs vcs 0 pwl(0 0.5 120u 0.5 120.1u 0.7 180u 0.7 180.1u 0.9 240u 0.9 240.1u 1.1 300u 1.1 300.1u 1.3 360u 1.3)
 rcs vcs vctrl 100k
 xv vddv 0 runv 0 vctrl ring vco
-xn vddn 0 en ring phi1 phi1b phi2 phi2b clk run nov
+* reference unit for nov's starved delays: 25 nA into a unit diode
+ibn vddn vbnn 25n
+xbn vbnn vbnn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn vddn 0 vbnn en ring phi1 phi1b phi2 phi2b clk run nov
 xf clk 0 0 0 vddn vddn q sky130_fd_sc_hd__dfxtp_1
 cw clk 0 50f
 c1 phi1 0 20f
@@ -21,7 +23,7 @@ c2 phi1b 0 20f
 c3 phi2 0 20f
 c4 phi2b 0 20f
 .save v(ring) i(vddv)
-.tran 2n 360u
+.tran 2n 360u 0 20n
 .control
 set num_threads=1
 run
@@ -73,5 +75,7 @@ while k < 4
   let k = k + 1
 end
 print f_khz_1 f_khz_2 f_khz_3 f_khz_4 f_khz_5 k_ring_pv idd_na vctrl_200k
+* cpu time of the analyses, for the simulation table
+rusage time
 .endc
 .end

@@ -1,65 +1,90 @@
-.subckt nov vdd vss en ring phi1 phi1b phi2 phi2b clk run
-* ring sharpened: l = 1 bounds the crowbar current on ring's slow edges, and the
-* flop needs fast clock edges (its nand3 thresholds differ, so a slow fall can set it)
+.subckt nov vdd vss vbn en ring phi1 phi1b phi2 phi2b clk run
+* ring buffered: l = 1 bounds the crowbar current on ring's slow edges
 xrb1 rb ring vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrb2 rb ring vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xck1 ck rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xck2 ck rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xck vdd vss rb ck nov_inv
 
-* toggle flop: edge-triggered six-nand flop on ck, cleared while run is low
-xf1 vdd vss n4 n2 n1 nov_nand2
-xf2 vdd vss n1 run ck n2 nov_nand3
-xf3 vdd vss n2 ck n4 n3 nov_nand3
-xf4 vdd vss n3 run sf n4 nov_nand3
-xf5 vdd vss n2 sf q nov_nand2
-xf6 vdd vss q n3 run sf nov_nand3
+* divider clocks: c1 high while ring is low, c2 while it is high, never both;
+* each is set by ring alone and holds no state
+xcn1 vdd vss ck c2 y1 nov_nor2
+xcn2 vdd vss rb c1 y2 nov_nor2
+xc1a vdd vss y1 c1b nov_inv
+xc1b vdd vss c1b c1 nov_inv
+xc2a vdd vss y2 c2b nov_inv
+xc2b vdd vss c2b c2 nov_inv
+
+* dynamic master-slave toggle: the master samples d = !q & run while ring is low, the slave
+* takes it while ring is high, so q toggles on ring's rising edge.
+* Each stored level sits on a node that only an open gate can drive, so it keeps its charge
+* whatever the clock nodes do between two solver time points; a cross-coupled latch there
+* could settle in either state. l = 1 switches keep leakage to millivolts over a half period
+* at 70 C; run low clears the slave statically.
+xm0 vdd vss q runb d nov_nor2
+xm1 d m c1 c1b vdd vss nov_tgl
+xm2 vdd vss m mb nov_inv
+xs1 mb s c2 c2b vdd vss nov_tgl
+xs2 vdd vss s q nov_inv
+xs3 vdd vss q qb nov_inv
+xsc s run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* stored charge about 20 times a switch's gate overlap
+cwm m vss 10f
+cws s vss 10f
 
 * en latch, open only while clk and ring are both low: en then never
-* meets the flop's clock edge, and a stopped clock (cleared, ring parked low)
+* meets the divider's clock edge, and a stopped clock (cleared, ring parked low)
 * always passes en
 xg vdd vss q ck open nov_nor2
-xeni1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xeni2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeni vdd vss en enb nov_inv
 xl1 vdd vss en open la nov_nand2
 xl2 vdd vss enb open lb nov_nand2
 xl3 vdd vss la runb run nov_nand2
 xl4 vdd vss lb run runb nov_nand2
 
-* non-overlap: a phase rises only after the other output has fallen, plus a delay
-xp1 vdd vss sf d2 p1 nov_nor2
+* non-overlap: a phase rises only after the other phase has fallen and a starved delay
+* has passed
+xp1 vdd vss qb d2 p1 nov_nor2
 xp2 vdd vss q d1 p2 nov_nor2
-xd1 vdd vss phi1 d1 nov_delay
-xd2 vdd vss phi2 d2 nov_delay
+xd1 vdd vss vbn phi1 d1 nov_delay
+xd2 vdd vss vbn phi2 d2 nov_delay
 * outputs; both phases high while run low
 xo1 vdd vss p1 runb phi1b nov_nor2
 xo2 vdd vss p2 runb phi2b nov_nor2
-xo1p phi1 phi1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo1n phi1 phi1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo2p phi2 phi2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo2n phi2 phi2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo1i vdd vss phi1b phi1 nov_inv
+xo2i vdd vss phi2b phi2 nov_inv
 * clock buffer
-xc1p cb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc1n cb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc1 vdd vss q cb nov_inv
 xc2p clk cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xc2n clk cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* 10 fF on each flop node, estimated wire load included: with less, ngspice's
-* integration flips the flop's state between clock edges in whole-circuit runs
-cwn1 n1 vss 10f
-cwn2 n2 vss 10f
-cwn3 n3 vss 10f
-cwn4 n4 vss 10f
-cwq q vss 10f
-cwsf sf vss 10f
 .ends nov
 
-.subckt nov_delay vdd vss in out
-* gap about 0.5 ns only: a 20 to 200 ns gap needs a bias line
-xap x in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xan x in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbp out x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbn out x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* out follows in at once on a rising edge and about 40 ns late on a falling one
+.subckt nov_delay vdd vss vbn in out
+xxp x in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xxn x in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* y falls on four times a reference unit (l = 5, about 100 nA) until z has turned and bypasses it;
+* the unit's drain faces y, so its large channel charge stays off y
+xyp y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xys y vbn ny vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xyb y z ny vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xyn ny x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* z: a unit also bounds its crowbar current while y ramps; in pulls it down on the fast edge
+xzp z y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xzs z vbn nz vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzn nz y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xzb z in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo vdd vss z out nov_inv
 .ends nov_delay
+
+.subckt nov_inv vdd vss a y
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends nov_inv
+
+* transmission gate for the stored nodes: a b, gate of the nfet, gate of the pfet
+.subckt nov_tgl a b gn gp vdd vss
+xn a gn b vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp a gp b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends nov_tgl
 
 .subckt nov_nand2 vdd vss a b y
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -67,15 +92,6 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 xna y a m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnb m b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends nov_nand2
-
-.subckt nov_nand3 vdd vss a b c y
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xna y a m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends nov_nand3
 
 .subckt nov_nor2 vdd vss a b y
 xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -41,39 +41,40 @@ xmc8a mc8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 p
 xmc8b vc vbp mc8 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * resistor string, w = 0.35
-* taps at R8*1.037^(8-code) above ground, R8 = 2.03 Mohm; 995 ohm/um body and 713 ohm head
-* the bottom 16 units (98.4 kohm each) form R(15)
-xrt0 vr tap1 vss sky130_fd_pr__res_high_po w=0.35 l=96.38
-xrt1 tap1 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=92.91
-xrt2 tap2 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=89.56
-xrt3 tap3 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=86.33
-xrt4 tap4 tap5 vss sky130_fd_pr__res_high_po w=0.35 l=83.22
-xrt5 tap5 tap6 vss sky130_fd_pr__res_high_po w=0.35 l=80.21
-xrt6 tap6 tap7 vss sky130_fd_pr__res_high_po w=0.35 l=77.32
-xrt7 tap7 tap8 vss sky130_fd_pr__res_high_po w=0.35 l=74.52
-xrt8 tap8 tap9 vss sky130_fd_pr__res_high_po w=0.35 l=71.83
-xrt9 tap9 tap10 vss sky130_fd_pr__res_high_po w=0.35 l=69.23
-xrt10 tap10 tap11 vss sky130_fd_pr__res_high_po w=0.35 l=66.73
-xrt11 tap11 tap12 vss sky130_fd_pr__res_high_po w=0.35 l=64.31
-xrt12 tap12 tap13 vss sky130_fd_pr__res_high_po w=0.35 l=61.98
-xrt13 tap13 tap14 vss sky130_fd_pr__res_high_po w=0.35 l=59.74
-xrt14 tap14 tap15 vss sky130_fd_pr__res_high_po w=0.35 l=57.57
-xru1 tap15 u1 vss sky130_fd_pr__res_high_po w=0.35 l=97.91
-xru2 u1 u2 vss sky130_fd_pr__res_high_po w=0.35 l=97.91
-xru3 u2 u3 vss sky130_fd_pr__res_high_po w=0.35 l=97.91
-xru4 u3 u4 vss sky130_fd_pr__res_high_po w=0.35 l=97.91
-xru5 u4 u5 vss sky130_fd_pr__res_high_po w=0.35 l=97.91
-xru6 u5 u6 vss sky130_fd_pr__res_high_po w=0.35 l=97.91
-xru7 u6 u7 vss sky130_fd_pr__res_high_po w=0.35 l=97.91
-xru8 u7 u8 vss sky130_fd_pr__res_high_po w=0.35 l=97.91
-xru9 u8 u9 vss sky130_fd_pr__res_high_po w=0.35 l=97.91
-xru10 u9 u10 vss sky130_fd_pr__res_high_po w=0.35 l=97.91
-xru11 u10 u11 vss sky130_fd_pr__res_high_po w=0.35 l=97.91
-xru12 u11 u12 vss sky130_fd_pr__res_high_po w=0.35 l=97.91
-xru13 u12 u13 vss sky130_fd_pr__res_high_po w=0.35 l=97.91
-xru14 u13 u14 vss sky130_fd_pr__res_high_po w=0.35 l=97.91
-xru15 u14 u15 vss sky130_fd_pr__res_high_po w=0.35 l=97.91
-xru16 u15 vss vss sky130_fd_pr__res_high_po w=0.35 l=97.91
+* taps at R8*1.037^(8-code) above ground, R8 = 2.03 Mohm/(1 + itc/I) = 1.91 Mohm, with
+* itc/I = 0.062 at tt and 27 C (read from the locked frequency); 995 ohm/um body, 713 ohm head
+* the bottom 16 units (92.6 kohm each) form R(15)
+xrt0 vr tap1 vss sky130_fd_pr__res_high_po w=0.35 l=90.71
+xrt1 tap1 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=87.44
+xrt2 tap2 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=84.29
+xrt3 tap3 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=81.25
+xrt4 tap4 tap5 vss sky130_fd_pr__res_high_po w=0.35 l=78.32
+xrt5 tap5 tap6 vss sky130_fd_pr__res_high_po w=0.35 l=75.49
+xrt6 tap6 tap7 vss sky130_fd_pr__res_high_po w=0.35 l=72.76
+xrt7 tap7 tap8 vss sky130_fd_pr__res_high_po w=0.35 l=70.13
+xrt8 tap8 tap9 vss sky130_fd_pr__res_high_po w=0.35 l=67.59
+xrt9 tap9 tap10 vss sky130_fd_pr__res_high_po w=0.35 l=65.15
+xrt10 tap10 tap11 vss sky130_fd_pr__res_high_po w=0.35 l=62.79
+xrt11 tap11 tap12 vss sky130_fd_pr__res_high_po w=0.35 l=60.51
+xrt12 tap12 tap13 vss sky130_fd_pr__res_high_po w=0.35 l=58.32
+xrt13 tap13 tap14 vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xrt14 tap14 tap15 vss sky130_fd_pr__res_high_po w=0.35 l=54.17
+xru1 tap15 u1 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xru2 u1 u2 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xru3 u2 u3 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xru4 u3 u4 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xru5 u4 u5 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xru6 u5 u6 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xru7 u6 u7 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xru8 u7 u8 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xru9 u8 u9 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xru10 u9 u10 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xru11 u10 u11 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xru12 u11 u12 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xru13 u12 u13 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xru14 u13 u14 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xru15 u14 u15 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xru16 u15 vss vss sky130_fd_pr__res_high_po w=0.35 l=92.15
 
 * trim and run complements, static: long L for low leakage
 xit0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -11,7 +11,7 @@
 xbias vdd vss run vbp vbn itc bias_ok bias
 xcore vdd vss run vbp itc bias_ok phi1 phi1b phi2 phi2b t0 t1 t2 t3 vctrl core
 xvco vdd vss run vbn vctrl ring vco
-xnov vdd vss en ring phi1 phi1b phi2 phi2b clk_out run nov
+xnov vdd vss vbn en ring phi1 phi1b phi2 phi2b clk_out run nov
 
 * wire loads between blocks (estimated)
 cwrun run vss 30f

@@ -206,9 +206,10 @@ def test_frequency_before_takes_the_cycles_before_the_step_only():
         cm.frequency_before(rise, 0.05e-3, 10)
 
 
-def write_line(path, rates, stop=1.4e-3):
-    """line.dat with the supply at 1.8, 1.62 and 1.98 V and the clock at the given rates."""
-    steps = (0.5e-3, 0.95e-3)
+def write_line(path, rates, stop=1.9e-3):
+    """line.dat with the supply at 1.8, 1.62, 1.98 and 1.8 V and the clock at the given rates."""
+    steps = (0.6e-3, 1.03e-3, 1.46e-3)
+    levels = (1.8, 1.62, 1.98, 1.8)
     edges = [10e-6]
     while edges[-1] < stop:
         segment = sum(edges[-1] >= s for s in steps)
@@ -217,7 +218,7 @@ def write_line(path, rates, stop=1.4e-3):
     for e in edges:
         for t, v in ((e - 1e-9, 0.0), (e + 1e-9, 1.8), (e + 4e-6, 1.8), (e + 4.002e-6, 0.0)):
             if t <= stop:
-                level = 1.8 if t < steps[0] else (1.62 if t < steps[1] else 1.98)
+                level = levels[sum(t >= s for s in steps)]
                 rows.append(f" {t:.12e} {level} {v}")
     write(path, " time vdd clk\n" + "\n".join(rows) + "\n")
 
@@ -230,17 +231,19 @@ def figures(capsys):
 def test_line_known_answer_in_both_orders(tmp_path, capsys):
     import measure
 
-    write_line(tmp_path / "line.dat", (100e3, 99.5e3, 100.2e3))
+    write_line(tmp_path / "line.dat", (100e3, 99.5e3, 100.2e3, 100.1e3))
     measure.line(str(tmp_path))
     got = figures(capsys)
     assert got["f_162_khz"] == pytest.approx(99.5, rel=1e-4)
     assert got["f_198_khz"] == pytest.approx(100.2, rel=1e-4)
     assert got["shift_pct"] == pytest.approx(0.7, rel=1e-3)
-    write_line(tmp_path / "line.dat", (100e3, 100.2e3, 99.5e3))
+    assert got["return_pct"] == pytest.approx(0.1, rel=1e-3)
+    write_line(tmp_path / "line.dat", (100e3, 100.2e3, 99.5e3, 99.8e3))
     measure.line(str(tmp_path))
     got = figures(capsys)
     assert got["f_162_khz"] == pytest.approx(100.2, rel=1e-4)
     assert got["shift_pct"] == pytest.approx(0.7, rel=1e-3)
+    assert got["return_pct"] == pytest.approx(-0.2, rel=1e-3)
 
 
 def test_line_missing_or_short_data_fails(tmp_path):
@@ -248,7 +251,7 @@ def test_line_missing_or_short_data_fails(tmp_path):
 
     with pytest.raises(cm.MeasureError):
         measure.line(str(tmp_path))
-    write_line(tmp_path / "line.dat", (100e3, 99.5e3, 100.2e3), stop=0.9e-3)
+    write_line(tmp_path / "line.dat", (100e3, 99.5e3, 100.2e3, 100e3), stop=1.3e-3)
     with pytest.raises(cm.MeasureError):
         measure.line(str(tmp_path))
 
@@ -266,3 +269,63 @@ def test_tempco_known_answer_and_missing_temperature(tmp_path, capsys):
     os.remove(tmp_path / "tempco_35.dat")
     with pytest.raises(cm.MeasureError):
         measure.tempco(str(tmp_path))
+
+
+def ring_and_clock(periods, skip=(), extra=(), delay=3e-9):
+    """Ring rising edges at the given periods, and a clock that rises on every second one.
+
+    skip removes clock edges by index; extra adds clock edges at given times.
+    """
+    ring = np.concatenate(([0.0], np.cumsum(periods)))
+    clk = [t + delay for n, t in enumerate(ring) if n % 2 == 0]
+    clk = [t for n, t in enumerate(clk) if n not in skip] + list(extra)
+    return ring, np.array(sorted(clk))
+
+
+def test_divide_errors_known_answer():
+    ring, clk = ring_and_clock([5e-6] * 40)
+    assert cm.divide_errors(ring, clk, 0, 1) == 0
+    # a skipped clock edge spans four ring periods: one error
+    ring, clk = ring_and_clock([5e-6] * 40, skip=(5,))
+    assert cm.divide_errors(ring, clk, 0, 1) == 1
+
+
+def test_divide_errors_catches_a_toggle_on_the_falling_edge():
+    # an extra clock edge half a ring period after a proper one breaks two periods
+    ring, clk = ring_and_clock([5e-6] * 40)
+    clk = np.sort(np.append(clk, clk[6] + 2.5e-6))
+    assert cm.divide_errors(ring, clk, 0, 1) == 2
+    # a divide by one is an error in every period
+    ring = np.arange(0, 100e-6, 5e-6)
+    assert cm.divide_errors(ring, ring + 3e-9, 0, 1) == len(ring) - 1
+
+
+def test_divide_errors_follows_a_changing_frequency_and_needs_edges():
+    ring, clk = ring_and_clock(list(np.linspace(10e-6, 4e-6, 60)))
+    assert cm.divide_errors(ring, clk, 0, 1) == 0
+    with pytest.raises(cm.MeasureError):
+        cm.divide_errors(ring, clk, 2, 3)
+
+
+def test_shortest_gap_known_answer_in_both_orders():
+    # phi1 high 0 to 4.9 us, phi2 high 5.0 to 9.95 us, period 10 us: gaps 100 ns and 50 ns
+    period = 10e-6
+    rise1 = np.arange(0, 100e-6, period)
+    fall1 = rise1 + 4.9e-6
+    rise2 = rise1 + 5.0e-6
+    fall2 = rise1 + 9.95e-6
+    assert cm.shortest_gap(rise1, fall1, rise2, fall2, 0, 1) == pytest.approx(50e-9, abs=1e-12)
+    assert cm.shortest_gap(rise2, fall2, rise1, fall1, 0, 1) == pytest.approx(50e-9, abs=1e-12)
+    # the other gap shorter: 20 ns after phi1 falls
+    rise2 = fall1 + 20e-9
+    assert cm.shortest_gap(rise1, fall1, rise2, fall2, 0, 1) == pytest.approx(20e-9, abs=1e-12)
+
+
+def test_shortest_gap_overlap_is_negative_and_no_edges_fail():
+    rise1 = np.arange(0, 100e-6, 10e-6)
+    fall1 = rise1 + 5.03e-6
+    rise2 = rise1 + 5.0e-6
+    fall2 = rise1 + 9.9e-6
+    assert cm.shortest_gap(rise1, fall1, rise2, fall2, 0, 1) == pytest.approx(-30e-9, abs=1e-12)
+    with pytest.raises(cm.MeasureError):
+        cm.shortest_gap(rise1, fall1, rise2, fall2, 2, 3)

@@ -1,0 +1,57 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import corners  # noqa: E402
+import runlogs  # noqa: E402
+
+
+def test_spice_numbers():
+    assert runlogs.number("3m") == pytest.approx(3e-3)
+    assert runlogs.number("50n") == pytest.approx(50e-9)
+    assert runlogs.number("1.6m") == pytest.approx(1.6e-3)
+    assert runlogs.number("2meg") == pytest.approx(2e6)
+    assert runlogs.number("100u") == pytest.approx(1e-4)
+    with pytest.raises(runlogs.RunError):
+        runlogs.number("3x")
+
+
+def make_run(root, bench, corner, deck, log, post=None):
+    path = root / "spec" / bench / corner
+    path.mkdir(parents=True)
+    (path / "run.sp").write_text(deck)
+    (path / "run.log").write_text(log)
+    if post is not None:
+        (path / "post.log").write_text(post)
+    return path
+
+
+def test_cost_and_figures_known_answer(tmp_path):
+    deck = "t\n.control\noption temp=0\ntran 50n 0.8m 0 100n\ntran 50n 0.8m\n.endc\n"
+    log = "freq_khz = 100.5\nTotal analysis time (seconds) = 120\nTotal analysis time (seconds) = 240\n"
+    path = make_run(tmp_path, "tempco", "tt", deck, log, post="shift_pct = 0.25\n")
+    simulated, cpu, wall = runlogs.cost(str(path))
+    assert simulated == pytest.approx(1.6e-3)
+    assert cpu == pytest.approx(240)
+    assert wall >= 0
+    assert runlogs.figures(str(path)) == {"freq_khz": 100.5, "shift_pct": 0.25}
+    assert runlogs.runs(str(tmp_path)) == [("tempco", "tt", str(path))]
+
+
+def test_missing_or_garbled_runs_fail(tmp_path):
+    with pytest.raises(runlogs.RunError):
+        runlogs.runs(str(tmp_path))
+    path = make_run(tmp_path, "osc", "tt", ".tran 50n 3m\n", "freq_khz = 100\n")
+    with pytest.raises(runlogs.RunError):
+        runlogs.cost(str(path))
+
+
+def test_corners_table_marks_missing_figures(tmp_path):
+    make_run(tmp_path, "short", "ss_162_0", ".tran 50n 0.7m\n", "", post="freq_khz = 81.5\nidd_ua = 0.3\n")
+    make_run(tmp_path, "bias", "ff_198_70", ".tran 0.1u 1.2m\n", "settle_us = 12\n")
+    text = corners.table(str(tmp_path))
+    lines = text.splitlines()
+    assert lines[2].startswith("| ff_198_70 | not run")
+    assert "| 81.5 | 0.3 | missing | missing |" in lines[3]

@@ -93,4 +93,4 @@ codes 0 and 15, which CI does not.
 | signoff/ | the sign-off configuration, the locked limits (copied unchanged) and the pending list |
 | tests/ | tests of the measurement code; tests/faults holds the planted faults |
 | docs/ | review table and design failures |
-| doc/ | the design review of the plan |
+| docs/design_review.rst | the design review of the plan |

@@ -94,14 +94,26 @@ The mismatch row was missed at 1.71 % (limit 1.5 %) with a 36 um2 input pair and
 the rest in the branch sources. Fix: both (the branch sources as eight strings of two units,
 320 um2 a branch).
 
-## Divider toggled on both ring edges at 1.98 V and 70 C (open)
-The line bench at tt and 70 C showed 106 kHz at 1.98 V against 97.7 kHz at 1.8 V. Saved
-waveforms show clean full-swing ring edges, with clk toggling on falling ring edges as well
-from about 150 us, so the loop hunts between about 85 and 120 kHz. The same deck with
-trtol = 1 divides correctly over 0.25 ms, so the cause is the simulator's truncation tolerance
-at this corner, as in the first divider failure above. trtol = 1 costs about 1.5 times the CPU
-time, which CI cannot afford with the present benches, so the rows run at 1.98 V and 70 C are
-listed as open.
+## Divider toggled on both ring edges at 1.98 V and 70 C
+The line bench at tt and 70 C showed 106 kHz at 1.98 V against 97.7 kHz at 1.8 V, and the
+whole circuit at ff_hot gave 34 clk edges against 51 ring edges in 0.3 ms, whatever the
+solver options. Between ring edges nothing moves in nov, so the solver's steps grow to 40 to
+60 ns; the ring's restorer then snaps inside one step, and the whole chain from ring to q moves
+rail to rail in that one accepted step (seen at 62.25 us at tt: ring from 1.79 to 0.005 V, the
+slave's q from 0 to 1.78 V in one 40 ns step). The truncation check accepts such a step, since
+a femtofarad node's charge is within its tolerance. Solved that way, the new time point is
+close to a DC solution, and a cross-coupled latch in its hold state has two, so Newton's
+iterations, with the clock nodes swinging inside them, pick either. Both the six-NAND flop and
+a static master-slave flop with two-phase clocks failed so, also with 10 fF on every node and
+at reltol = 1e-4. Fix: a dynamic master-slave divider. Its master and slave each store their
+level as charge on a 10 fF node that only an open l = 1 transmission gate can drive, clocked
+by two non-overlapping phases that are plain functions of ring. At any time point the stored
+node's equation is its capacitor's, so its value is the charge it held, however large the step
+(and whatever the other nodes do inside it). Leakage of the l = 1 switches moves a stored node
+by millivolts over a half period at 70 C, and run low clears the slave statically. It divides
+exactly at reltol = 1e-3 at every corner and at 3.3e-4, over 0.3 ms and in the osc bench.
+A first cut with minimum-length switches lost its stored level through leakage within 3 us at
+ff_hot (clk fell 2.7 us after each ring fall), which the l = 1 switches remove.
 
 ## OTA bench on a false operating point
 With device bypass on, the OTA bench's operating point ended with vbp at 0.26 V and 6 mA
@@ -115,3 +127,10 @@ past the next supply step or the end of the run, and tempco lost each temperatur
 when the next transient opened a new plot. Fix: both decks write their clock to a file, and
 measure.py takes the last 10 whole cycles before each step or the end, wherever the frequency
 lies; trim counts the last 5 whole cycles of each code on the bench clock's phase.
+
+## Starved delay collapsed by charge sharing
+The first starved delay for the phase gap put the reference unit (w = 1, l = 20) below the
+switch, so its large channel charge sat on the node between them at 0 V, and the slow node
+dropped to it in 0.1 ns when the switch closed: a 0.8 ns gap. Fix: the unit's drain faces the
+slow node and the switch sits below it, so only the unit's overlap loads that node; the unit is
+l = 5 (about four units' current) for a gap of 20 to 60 ns.
