@@ -2,8 +2,8 @@ turtle-tick trim: frequency at each trim code 0 to 15, codes stepped inside one 
 * the core locks with bias as transistors; a bench oscillator stands in for vco and nov,
 * since the locked frequency is set by the core alone (see the mc bench).
 * code 0 for 0.85 ms from run at 10 us (the start-up at ss_cold included), then one code
-* each 0.3 ms; frequency over the last 5 whole cycles of each code, counted on the bench clock's phase; best_err_pct
-* from 100 kHz, min_step_pct between adjacent codes
+* each 0.3 ms; frequency over the last 5 whole cycles of each code, counted on the bench
+* clock's phase; best_err_pct from 100 kHz, min_step_pct between adjacent codes
 
 .include ../blocks/bias.sp
 .include ../blocks/core.sp

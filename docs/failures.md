@@ -18,6 +18,9 @@ same way. Only the local truncation tolerance matters: reltol = 1e-3 with trtol 
 correctly, trtol = 2 does not. Device bypass (`bypass=1`) changes no edge over 0.4 ms and
 saves about a quarter of the time, which is still about 15 minutes of CPU a simulated
 millisecond of the whole circuit on a loaded machine.
+Superseded: the dynamic divider below no longer hinges on the solver's step, and the options
+were chosen again for the frequency's own convergence (see Frequency moved with the solver's
+current tolerance).
 
 ## Master-slave flop raced on slow clock edges
 The first nov flop was a transmission-gate master-slave clocked by ring and its inverse; with
@@ -111,7 +114,9 @@ by two non-overlapping phases that are plain functions of ring. At any time poin
 node's equation is its capacitor's, so its value is the charge it held, however large the step
 (and whatever the other nodes do inside it). Leakage of the l = 1 switches moves a stored node
 by millivolts over a half period at 70 C, and run low clears the slave statically. It divides
-exactly at reltol = 1e-3 at every corner and at 3.3e-4, over 0.3 ms and in the osc bench.
+exactly with Gear at reltol = 1e-3 at every corner and at 3.3e-4, over 0.3 ms and in the osc
+bench. The trapezoidal rule at reltol = 1e-3 does not (78 errors in 1.2 ms at tt; its cause is
+not yet found); at 3.3e-4 it divides exactly at tt, ss_cold and ff_hot over 1.2 ms.
 A first cut with minimum-length switches lost its stored level through leakage within 3 us at
 ff_hot (clk fell 2.7 us after each ring fall), which the l = 1 switches remove.
 
@@ -134,3 +139,22 @@ switch, so its large channel charge sat on the node between them at 0 V, and the
 dropped to it in 0.1 ns when the switch closed: a 0.8 ns gap. Fix: the unit's drain faces the
 slow node and the switch sits below it, so only the unit's overlap loads that node; the unit is
 l = 5 (about four units' current) for a gap of 20 to 60 ns.
+
+## Frequency moved with the solver's current tolerance
+With the exact divider in place, the whole circuit's locked frequency at tt still moved with
+the options: 100.13 kHz at reltol = 1e-3, 99.87 at 3.3e-4 and 99.80 at 1.1e-4 (Gear, chgtol =
+1e-16), and the core alone with the bench oscillator moved the same way. Neither slower phase
+drivers (l = 1 output stages: 99.64 against 99.63 kHz) nor 10 fF on the starved delays' nodes
+(gap 125 ns at both chgtol = 1e-15 and 3.3e-17, frequency still 0.10 % apart) removed it, so
+the phases' edges and the gap were not the cause. Cause: ngspice's default current tolerance,
+abstol = 1 pA, is 0.1 to 1 % of the currents that set the frequency here (25 nA units, a 6 nA
+itc, the OTA's nA-level output into its Miller capacitor); the truncation check and Newton's
+convergence test both floor at abstol, so every setting with the default converged to its own
+answer, and tightening reltol alone hid that (Gear at 3.3e-4 and 1.1e-4 agreed within
+0.01 %, around a value 0.2 % off). Fix: abstol = 1e-14 A. With it Gear and the trapezoidal rule
+agree at reltol = 3.3e-4 (99.61 and 99.60 kHz), and the trapezoidal rule costs a third of Gear's
+time (2.8 against 8.3 CPU-minutes a simulated ms on the loaded machine). The trapezoidal rule
+at reltol = 1e-3 miscounts the divider (78 errors in 1.2 ms at tt), so the options are
+reltol = 3.3e-4, chgtol = 1e-16, abstol = 1e-14, trapezoidal; Gear at 1e-3 divides exactly but
+reads 0.3 % high. The bias bench keeps Gear (its own option line), since the trapezoidal rule
+makes its measured current ring.
