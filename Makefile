@@ -14,9 +14,12 @@ typ:
 # every block's shortest bench and the short whole-circuit run at the crossings, outside CI;
 # the table goes to docs/corners.md
 corners:
+	mkdir -p build
 	$(SIGNOFF) sim benches/crossings.toml short bias ota vcotune novstart mc --samples 0 \
-	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings; \
-	$(PYTHON) benches/corners.py build/crossings > docs/corners.md
+	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings | tee build/crossings.log
+	$(PYTHON) benches/corners.py build/crossings build/crossings.log \
+	  "Run X: make corners of $$(date -u +%Y-%m-%d)" > build/corners.md
+	mv build/corners.md docs/corners.md
 
 mc:
 	$(SIGNOFF) sim $(CONFIG) mc --corner tt --samples 30

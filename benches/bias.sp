@@ -32,6 +32,10 @@ xupb upb vbpb sb sb sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 vupb upb 0 {vdd/2}
 
 .option method=gear
+* device bypass skips devices whose gates move by less than the tolerance in a step, which
+* froze the nA tail: the last few % settled with a 33 us time constant instead of 18 us
+* (bypass off agrees with reltol=1e-5)
+.option bypass=0
 .save i(vupa) i(vuna) i(via) i(vupb) v(oka) v(okb) v(sa)
 
 .control

@@ -1,11 +1,11 @@
 turtle-tick restc: temperature coefficient of the kit's poly resistors, w = 0.35
-* one resistor each, 1 V across it, resistance at 0, 35 and 70 C;
+* one resistor each, the corner's supply across it, resistance at 0, 35 and 70 C;
 * tc over 0 to 70 C referred to 35 C, in ppm per kelvin
 * high_po l = 100 (about 100 kohm), generic_po l = 700 (about 115 kohm)
 
-vh h 0 1
+vh h 0 {vdd}
 xrh h 0 0 sky130_fd_pr__res_high_po w=0.35 l=100
-vg g 0 1
+vg g 0 {vdd}
 xrg g 0 sky130_fd_pr__res_generic_po w=0.35 l=700
 
 .control
@@ -16,12 +16,12 @@ option temp=35
 op
 option temp=70
 op
-let rh0 = -1/op1.vh#branch
-let rh35 = -1/op2.vh#branch
-let rh70 = -1/op3.vh#branch
-let rg0 = -1/op1.vg#branch
-let rg35 = -1/op2.vg#branch
-let rg70 = -1/op3.vg#branch
+let rh0 = -op1.v(h)/op1.vh#branch
+let rh35 = -op2.v(h)/op2.vh#branch
+let rh70 = -op3.v(h)/op3.vh#branch
+let rg0 = -op1.v(g)/op1.vg#branch
+let rg35 = -op2.v(g)/op2.vg#branch
+let rg70 = -op3.v(g)/op3.vg#branch
 let highpo_r0_kohm = rh0/1e3
 let highpo_r35_kohm = rh35/1e3
 let highpo_r70_kohm = rh70/1e3

@@ -32,49 +32,105 @@ xn2f vbp vbn vs vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=
 xn2g vbp vbn vs vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2h vbp vbn vs vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference resistor, 3.83 Mohm in four segments
-xr1 vs r1 vss sky130_fd_pr__res_high_po w=0.35 l=1030
-xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=1030
-xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=1030
-xr4 r3 vss vss sky130_fd_pr__res_high_po w=0.35 l=1030
+* reference resistor, 3.4 Mohm in four segments: nine fingers share it at 3.1 nA each,
+* the eight above and the sense finger
+xr1 vs r1 vss sky130_fd_pr__res_high_po w=0.35 l=905
+xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=905
+xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=905
+xr4 r3 vss vss sky130_fd_pr__res_high_po w=0.35 l=905
 
-* start-up: moves charge from vbp into vbn while okb is high
-* it carries nothing once the reference runs (okb low)
-xsu vbp okb su vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsuen su run vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* start-up kick, while okb is high
+* vbn: (vdd - kd)/R into fourteen short diodes, so vbn is held within 8 mV of its final
+* level at the corners; the resistor tracks the reference one (a transistor source moved
+* the level from 0.35 to 1.1 of the final current). The level still rises with vdd, so R is
+* long enough for no overshoot at 1.98 V and 0 C.
+xkbp kb okb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkbn kb okb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsuen sup runb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu sur kb sup vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsur sur kd vss sky130_fd_pr__res_high_po w=0.35 l=1110
+xsd1 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd2 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd3 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd4 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd5 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd6 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd7 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd8 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd9 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd10 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd11 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd12 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd13 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd14 kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsdsw kd okb vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vbp: seventeen fingers at kd sink from kh and eighteen pmos diodes absorb it, so vbp is
+* held near its final level (0.8 to 0.86 of the final current at the corners) and no bare
+* current pulls it down. w=1 like the units; at l=5 the corners moved the level by 30 %.
+* One gate joins kh to vbp, so sink and diodes leave together (diodes first: a 2x spike).
+* kd is left to decay when okb falls; pulling it down raced the switch and grounded vbn.
+xsh1 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh2 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh3 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh4 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh5 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh6 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh7 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh8 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh9 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh10 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh11 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh12 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh13 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh14 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh15 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh16 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh17 kh kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse1 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse2 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse3 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse4 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse5 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse6 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse7 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse8 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse9 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse10 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse11 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse12 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse13 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse14 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse15 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse16 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse17 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xse18 kh kh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshn kh okb vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshp kh kb vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* sense: four units against a small pull-down, six narrow units in series
-* four units flip it early, before the kick overshoots vbn
-xspa sense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xspb sense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xspc sense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xspd sense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* off device: its leakage holds sense low while the reference is dead
-xsk sense vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsna sense vbn sna vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xsnb sna vbn snb vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xsnc snb vbn snc vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xsnd snc vbn snd vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xsne snd vbn sne vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xsnf sne vbn vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* sense: three units in series at vbp against one finger at vs, degenerated by the reference
+* resistor, trips at 15 % of the final current at every corner. The kick holds the current
+* at its level until then, so the trip point does not set the landing; six units (54 %)
+* tripped 10 to 20 us later at 1.62 V, where the held level is lowest. w=0.5 moved the trip
+* point 3x over the corners.
+xsp1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp2 sp2 vbp sp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp3 sense vbp sp2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsf sense vbn vs vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* restoring stages: each is starved by a mirror on the edge that needs the reference,
-* so neither crowbars; the edge toward the dead state is unstarved and static
-* starving mirrors w=0.42 l=4, small gates: a unit's 20 um2 gate moved enough charge
-* into vbp, as its drain swung, to throw the reference out by 2.6 %
+* restoring stages: the okb and okc stages are starved by a mirror on the edge that needs
+* the reference, so neither crowbars; the edge toward the dead state is unstarved and static
 xo1p okb sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xo1n okb sense o1s vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xo1s o1s vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo2n okd okb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo2p okd okb o2s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo2sa o2sa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo2sb o2s vbp o2sa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * itc: the lvt/regular threshold difference in weak inversion gives a current ratio
 * exp(dvt/(n ut)) that falls with temperature (-7e-3/K relative), against the resistor's
 * +0.52e-3/K; 6.5 % of the 100 nA branch cancels it. A vgs across res_high_po would
 * need about 50 Mohm for the same slope at 10 nA.
 * input: a quarter unit from vbn into twenty regular units, so q sits low
+* power-down: q to vdd, so that the idle stacks have defined gates (left to leakage, their
+* pA currents made the simulator take 1 ns steps in power-down in some netlist orders)
+xtoff q run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xti1 q vbn ti1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xti2 ti1 vbn ti2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xti3 ti2 vbn ti3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -120,14 +176,86 @@ xto17 to17 q to16 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.
 xto18 to18 q to17 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xto19 itc q to18 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold-off: the w=0.42 pair (about two units) into 1 pF delays bias_ok by about 20 us,
-* so that the vctrl preset, which bias_ok ends, runs on a running reference and has time
-* to settle; at 14 us it left vctrl at 0.44 of 0.75 V and cost the lock four cycles
-xcd okd vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* hold-off: about one unit from the booster gate vbpx charges 1.25 pF, so bias_ok rises
+* about 32 us after run (22 to 50 us over supply and temperature) and the vctrl preset, which
+* bias_ok ends, has time to settle. The starving mirrors sit on vbpx and vbnx: on vbp and
+* vbn their gate charge, moving as okd and okc swing, threw the reference out by 2 % after
+* the booster left. Keepers hold okd and okc once the booster gates are gone.
+xo2n okd okb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo2p okd okb o2s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo2sa o2sa vbpx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo2sb o2s vbpx o2sa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo2k okd okc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcd okd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xo3p okc okd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xo3n okc okd o3s vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo3s o3s vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo3s o3s vbnx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo3k okc bias_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xo4n bias_ok okc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo4p bias_ok okc o4s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo4s o4s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo4p bias_ok okc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* start-up booster: four more degenerated halves and two more diode halves on their own
+* gates vbpx and vbnx, joined to vbp and vbn until okc falls, take the loop from an 18 us
+* to an 8 us time constant. They leave through switches, so none of their gate charge moves
+* on vbp or vbn, and lose their resistor once bias_ok is high. A pmos header in their supply
+* put their level 2 % above the reference and made a step when they left.
+xbsp vbp okc vbpx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbspp vbp bias_ok vbpx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbsn vbn okc vbnx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbop boost bias_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbon boost bias_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* each copy: a unit diode, eight fingers and a dummy for the sense finger, so that nine
+* fingers share each quarter of the resistor as in the main copy
+xb1p4 vbpx vbpx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1n2a vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1n2b vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1n2c vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1n2d vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1n2e vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1n2f vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1n2g vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1n2h vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1d vdd vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2p4 vbpx vbpx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2n2a vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2n2b vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2n2c vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2n2d vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2n2e vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2n2f vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2n2g vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2n2h vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2d vdd vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3p4 vbpx vbpx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3n2a vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3n2b vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3n2c vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3n2d vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3n2e vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3n2f vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3n2g vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3n2h vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3d vdd vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4p4 vbpx vbpx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4n2a vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4n2b vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4n2c vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4n2d vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4n2e vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4n2f vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4n2g vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4n2h vbpx vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4d vdd vbnx vsx vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a quarter of the reference resistor; the 4 um switch adds 0.3 %
+xbr vsx rxb vss sky130_fd_pr__res_high_po w=0.35 l=905
+xbrs rxb boost vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb1p3a b1p3a vbpx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1p3b vbnx vbpx b1p3a vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1n1a vbnx vbnx b1n1a vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb1n1b b1n1a vbnx vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2p3a b2p3a vbpx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2p3b vbnx vbpx b2p3a vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2n1a vbnx vbnx b2n1a vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2n1b b2n1a vbnx vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .ends

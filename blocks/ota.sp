@@ -46,11 +46,17 @@ xload_out2 omid diode vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 p
 
 * second stage
 xdrive out first drive vss sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ vgs equals the diode's: no offset
-xsource source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit: gm2/cc at 24 kHz
+xsource source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, gm2 0.61 uS (1/gm2 1.6 Mohm)
 * run low opens the second stage, so the core's preset alone sets out
 xdrive_on drive run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsource_on out runb source vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmiller first out sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.05 pF, bottom plate on out
+* nulling resistor, 2.5/gm2: the Miller zero moves from +24 kHz (right half plane) to -16 kHz
+* (-13 kHz at ss_cold), so at the loop's crossover the OTA turns 10 deg of lag into 2 deg of
+* lead; above that zero the gain from vc to vctrl levels off at 1.5 gm1/gm2 (0.12 at f, 0.08
+* without it). gm2 is the unit current over n*ut, and the unit current is the reference's
+* voltage over its res_high_po, so a res_high_po here holds rz*gm2 near 2.5 at every corner
+xnull first mz vss sky130_fd_pr__res_high_po w=0.35 l=4090 $ 4.07 Mohm
+xmiller mz out sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.05 pF, bottom plate on out
 
 * preset while run low
 xpreset_n first runb diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -55,3 +55,14 @@ def test_corners_table_marks_missing_figures(tmp_path):
     lines = text.splitlines()
     assert lines[2].startswith("| ff_198_70 | not run")
     assert "| 81.5 | 0.3 | missing | missing |" in lines[3]
+
+
+def test_corners_verdicts_copied_and_required(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text("short ss_162_0: freq_khz=81.5\nrow startup_cycles, met on the schematic: 24 cycles\n")
+    assert corners.verdicts(str(log)) == ["row startup_cycles, met on the schematic: 24 cycles"]
+    log.write_text("short ss_162_0: freq_khz=81.5\n")
+    with pytest.raises(runlogs.RunError):
+        corners.verdicts(str(log))
+    with pytest.raises(OSError):
+        corners.verdicts(str(tmp_path / "absent.log"))
