@@ -48,6 +48,20 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def crossing_bounds(time, value, level, rising=True):
+    """The samples that bracket each crossing: (time before, time after) arrays.
+
+    The true crossing lies between them whatever the solver's step, so a gap taken from a rise's
+    time before and a fall's time after is a lower bound of the true gap.
+    """
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    return time[index], time[index + 1]
+
+
 def window(edges, start, stop):
     return edges[(edges >= start) & (edges <= stop)]
 

@@ -24,6 +24,16 @@ def edges_of(data, name, supply):
     return cm.crossings(time, value, level, True), cm.crossings(time, value, level, False)
 
 
+def phase_gap_bound(data, supply, start, stop):
+    level = 0.5 * float(np.max(supply))
+    time = cm.column(data, "time")
+    rise_1, _ = cm.crossing_bounds(time, cm.column(data, "phi1"), level, True)
+    _, fall_1 = cm.crossing_bounds(time, cm.column(data, "phi1"), level, False)
+    rise_2, _ = cm.crossing_bounds(time, cm.column(data, "phi2"), level, True)
+    _, fall_2 = cm.crossing_bounds(time, cm.column(data, "phi2"), level, False)
+    return cm.shortest_gap(rise_1, fall_1, rise_2, fall_2, start, stop)
+
+
 def osc(folder):
     data = cm.read_wrdata(os.path.join(folder, "osc.dat"))
     time = cm.column(data, "time")
@@ -58,7 +68,9 @@ def osc(folder):
     errors = cm.divide_errors(ring_rise, clk_rise, ramp_end, en_fall[0]) + cm.divide_errors(
         ring_rise, clk_rise, reenable, en_fall[1]
     )
-    gap = cm.shortest_gap(phi_rise, phi_fall, phi2_rise, phi2_fall, start, stop)
+    # the gap's lower bound: each rise at the last sample before it, each fall at the first
+    # sample after it, so a solver step that straddles the edges cannot show a gap it lacks
+    gap = phase_gap_bound(data, supply, start, stop)
 
     # stopped state: clock level in the middle of the power-down and at the end
     middle = 0.5 * (en_fall[0] + reenable)

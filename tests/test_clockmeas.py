@@ -329,3 +329,53 @@ def test_shortest_gap_overlap_is_negative_and_no_edges_fail():
     assert cm.shortest_gap(rise1, fall1, rise2, fall2, 0, 1) == pytest.approx(-30e-9, abs=1e-12)
     with pytest.raises(cm.MeasureError):
         cm.shortest_gap(rise1, fall1, rise2, fall2, 2, 3)
+
+
+def two_phases(time, gap, period=10e-6):
+    """phi1 high for the first half less the gap, phi2 for the second half less the gap."""
+    phase = np.mod(time, period)
+    phi1 = np.where((phase >= gap) & (phase < period / 2), 1.8, 0.0)
+    phi2 = np.where(phase >= period / 2 + gap, 1.8, 0.0)
+    return phi1, phi2
+
+
+def gap_bound_of(time, phi1, phi2):
+    import measure
+
+    data = {"time": time, "phi1": phi1, "phi2": phi2}
+    return measure.phase_gap_bound(data, np.full_like(time, 1.8), 0.0, time[-1])
+
+
+def test_gap_bound_known_answer_fine_steps_in_both_orders():
+    time = np.arange(0, 50e-6, 1e-9)
+    phi1, phi2 = two_phases(time, 40e-9)
+    assert gap_bound_of(time, phi1, phi2) == pytest.approx(39e-9, abs=1.5e-9)
+    assert gap_bound_of(time, phi2, phi1) == pytest.approx(39e-9, abs=1.5e-9)
+    # a gap half as long reads half
+    phi1, phi2 = two_phases(time, 20e-9)
+    assert gap_bound_of(time, phi1, phi2) == pytest.approx(19e-9, abs=1.5e-9)
+
+
+def test_gap_bound_step_across_both_edges_shows_no_gap():
+    # fine samples, except one 130 ns step that holds one phase's fall and the other's rise
+    time = np.arange(0, 50e-6, 1e-9)
+    keep = ~((time > 25.0e-6 - 60e-9) & (time < 25.0e-6 + 70e-9))
+    time = time[keep]
+    phi1, phi2 = two_phases(time, 40e-9)
+    assert gap_bound_of(time, phi1, phi2) < 0
+
+
+def test_crossing_bounds_bracket_the_interpolated_crossing():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    value = np.array([0.0, 0.0, 1.8, 1.8])
+    before, after = cm.crossing_bounds(time, value, 0.9, True)
+    assert list(before) == [1.0] and list(after) == [3.0]
+    assert before[0] <= cm.crossings(time, value, 0.9, True)[0] <= after[0]
+    before, after = cm.crossing_bounds(time, value, 0.9, False)
+    assert len(before) == 0 and len(after) == 0
+
+
+def test_gap_bound_without_edges_fails():
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(cm.MeasureError):
+        gap_bound_of(time, np.zeros_like(time), np.zeros_like(time))
