@@ -26,37 +26,43 @@ non-overlapping phases that switch Cs.
 ## Results
 
 Figures from the schematic (transistors with junction areas and estimated wire loads) at
-trim code 8. Run A is the sign-off run of 25 December 2026 (`signoff run
-signoff/turtle_tick.toml` in a clean clone); runs B are single benches of the same design
-(`signoff sim signoff/turtle_tick.toml BENCH --corner CORNER`), made where a bench changed
-after run A; run C is the sign-off run of the final benches. The sign-off's own table is written to build/signoff/turtle_tick/spec/table.md
-by `make test`. No figure here is from a model or an extracted layout.
+trim code 8. Run C is the sign-off run of 25 December 2026 (`signoff run
+signoff/turtle_tick.toml` in a clean clone, the options of signoff/turtle_tick.toml: trapezoidal,
+reltol = 3.3e-4, chgtol = 1e-16, abstol = 1e-14); runs B are single benches of the same design
+(`signoff sim signoff/turtle_tick.toml BENCH --corner CORNER`), made where a bench changed after
+run C; run D is the osc bench at tt with reltol three times tighter (1.1e-4). The sign-off's own
+table is written to build/signoff/turtle_tick/spec/table.md by `make test`. No figure here is from
+a model or an extracted layout. The crossings (every process at both supply and temperature
+ends) are in docs/corners.md, the simulation cost and the solver study in docs/simulation.md.
 
 | figure | tt, 1.8 V, 27 C | ss_cold, 1.62 V, 0 C | ff_hot, 1.98 V, 70 C | limit | run |
 |---|---|---|---|---|---|
-| frequency | 100.13 kHz | 82.34 kHz | 126.4 kHz (hunting) | 98 to 102 kHz at tt; 70 to 150 kHz | A, osc |
-| supply current, locked | 0.421 uA | 0.317 uA | 0.603 uA | 1.0 uA at tt (0.5 uA stretch) | A, osc |
-| start-up, worst of supply ramp and re-enable | 16 cycles | 15 cycles | 254 cycles (open) | 50 cycles | A, osc |
-| phi1 duty | 49.90 % | 49.87 % | 50.24 % | | A, osc |
-| clk_out's shortest pulse | 4.88 us | 6.00 us | 2.13 us | | A, osc |
-| loop phase margin, code 8 | 64.4 deg (fc 1.85 kHz, f/54) | 24.0 deg (open) | hunts at 1.98 V and 70 C, 3.8 deg read (open) | 50 deg | A, loop |
-| loop phase margin, codes 0 and 15 | 64.0 and 62.9 deg (f/54 and f/51) | not run | not run | 50 deg | B, `make loop-codes` |
-| OTA gain, UGF, phase margin | 85.7 dB, 3.29 kHz, 74.4 deg | 85.6 dB, 2.60 kHz, 75.6 deg | 85.9 dB, 4.41 kHz, 72.3 deg | 55 deg | B, ota |
-| OTA slew, rising and falling | 1.38, 1.29 V/ms | 1.06, 1.00 V/ms | 1.88, 1.75 V/ms | | B, ota |
-| reference settling | 47.8 us | 154.7 us (open) | 52.6 us (open) | 50 us | A, bias |
-| line shift, 1.62 to 1.98 V, at 0 C | 0.106 % | 0.595 % (open) | 0.162 % | 0.5 % | B, line (tt); C (ss_cold, ff_hot) |
-| line shift, 1.62 to 1.98 V, at 70 C | 7.75 % (open) | 0.287 % | 5.34 % (open) | 0.5 % | B, line (tt); C (ss_cold, ff_hot) |
-| temperature shift, 0 to 70 C | 3.75 % (open) | 3.95 % (open) | not measured | 3 % | B, tempco (tt); C (ss_cold) |
-| frequency error sigma before trim, 30 samples | 0.706 % (mean +0.37 %) | | | 1.5 % | A, mc |
-| best trim code's error, smallest step | 0.74 %, 3.63 % | 0.70 %, 3.61 % | 1.22 %, 3.65 % | 2 %, above 0 | B, trim |
-| first clk edge, nov forced to clk = 1, run = 0 | 1.01 us | 1.01 us | 1.01 us | 10 us | A, novstart |
+| frequency | 99.60 kHz (99.61 in run D) | 82.44 kHz | 124.80 kHz | 98 to 102 kHz at tt; 70 to 150 kHz | C, osc |
+| supply current, locked | 0.430 uA (0.432 in run D) | 0.329 uA | 0.639 uA | 1.0 uA at tt (0.5 uA stretch) | C, osc |
+| start-up, worst of supply ramp and re-enable | 28 cycles | 29 cycles | 22 cycles | 50 cycles | C, osc |
+| divide errors (clk periods not holding two ring periods) | 0 | 0 | 0 | 0 | C, osc |
+| phase gap, lower bound from the samples | -17.7 ns (21.7 ns in run D; open) | unresolved | unresolved | at least 10 ns | C, osc; D |
+| phase gap, nov alone | 43.3 ns | 58.5 ns | 27.0 ns | | C, novstart |
+| phi1 duty | 49.66 % | 49.66 % | 49.87 % | | C, osc |
+| clk_out's shortest pulse | 4.79 us | 5.72 us | 3.90 us | | C, osc |
+| loop phase margin, code 8 | 80.8 deg (f/50) | 73.7 deg (f/47) | 73.0 deg (f/60) | 50 deg | C, loop |
+| OTA gain, UGF, phase margin, out at 0.9 V | 85.7 dB, 3.33 kHz, 93.8 deg | 85.6 dB, 2.62 kHz, 94.3 deg | 85.9 dB, 4.47 kHz, 93.2 deg | 55 deg | B, ota |
+| the same, out at 0.65 V | 85.3 dB, 3.33 kHz, 93.8 deg | 85.2 dB, 2.62 kHz, 94.3 deg | 85.7 dB, 4.47 kHz, 93.2 deg | | B, ota |
+| OTA slew, rising and falling | 1.74, 1.64 V/ms | 1.43, 1.25 V/ms | 2.43, 2.25 V/ms | | B, ota |
+| reference settling (run and supply ramp) | 22.8 us | 29.5 us | 20.1 us | 50 us | C, bias |
+| line shift, 1.62 to 1.98 V, at 0 C | 0.132 % | 0.420 % | 0.264 % | 0.5 % | C, line |
+| line shift, 1.62 to 1.98 V, at 70 C | 0.223 % | 0.084 % | 0.248 % | 0.5 % | C, line |
+| temperature shift, 0 to 70 C | 0.43 % | 1.06 % | 0.94 % | 3 % | C, tempco |
+| frequency error sigma before trim, 30 samples | 0.626 % (mean +0.18 %) | | | 1.5 % | C, mc |
+| best trim code's error, smallest step | 0.26 %, 3.54 % | 0.55 %, 3.54 % | 1.26 %, 3.60 % | 2 %, above 0 | C, trim |
+| first clk edge, nov forced to clk = 1, run = 0 | 1.01 us | 1.01 us | 1.01 us | 10 us | C, novstart |
 
 The mc and trim benches lock the core (rcnet and OTA, with bias) to a bench oscillator that
-follows vctrl with the vco's gain, because the locked frequency is set by the core alone and
-the whole circuit costs about 15 CPU-minutes a simulated millisecond. At 1.98 V and 70 C the
-simulated divide-by-two toggles on both ring edges, so the loop hunts; the same deck with a
-tighter truncation tolerance (trtol = 1) divides correctly, and the rows run there stay open
-(see Design failures).
+follows vctrl with the vco's gain, because the locked frequency is set by the core alone; it reads
+about 0.7 % above the whole circuit, whose phases differ in gap and edges. The whole circuit's
+frequency carries about +-0.05 % from the solver (docs/simulation.md). The phase gap cannot be
+resolved in the whole circuit at CI's options, where one solver step can hold a phase's fall and
+the other's rise; it is listed in signoff/pending with the figures above.
 
 What is not met or not built yet is listed, with its reason and best figure, in
 `signoff/pending`, which CI prints.
@@ -77,8 +83,11 @@ command installed on this machine, which judges every bench against the locked l
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is
 on the pending list.
 
-    make typ     # the whole circuit through a 1 ms supply ramp, 200 cycles and the start cases
+    make typ     # the whole circuit through a 0.2 ms supply ramp, 200 cycles and the start cases
     make test    # the measurement code's tests, then signoff run on signoff/turtle_tick.toml
+    make corners # every block's shortest bench and a short whole-circuit run at the crossings,
+                 # outside CI (about 15 minutes on 8 cores); writes docs/corners.md
+    make simtime # simulated, CPU and wall time of each run of the last sign-off run
 
 `make ota`, `make loop`, `make mc` and the other bench names run one bench at tt
 (CORNER=ss_cold or ff_hot for the others). `make loop-codes` runs the loop bench at trim
@@ -89,8 +98,8 @@ codes 0 and 15, which CI does not.
 | folder | contents |
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a block: bias, rcnet, ota, core, vco, nov, and the top turtle_tick |
-| benches/ | ngspice decks, one a bench, the bench oscillator that locks the core alone (bench_clock.sp), and the measurement code that reads the decks' data (clockmeas.py, measure.py) |
+| benches/ | ngspice decks, one a bench, the bench oscillator that locks the core alone (bench_clock.sp, set up by core_lock.sp), the crossings configuration (crossings.toml), and the measurement code that reads the decks' data and run folders (clockmeas.py, measure.py, runlogs.py, corners.py, simtime.py) |
 | signoff/ | the sign-off configuration, the locked limits (copied unchanged) and the pending list |
 | tests/ | tests of the measurement code; tests/faults holds the planted faults |
-| docs/ | review table and design failures |
+| docs/ | review table (review.md), design failures (failures.md), solver options, trust and cost (simulation.md), crossings (corners.md, written by `make corners`) |
 | docs/design_review.rst | the design review of the plan |
