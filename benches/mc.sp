@@ -3,7 +3,8 @@ turtle-tick mc: frequency error from 100 kHz before trim, one mismatch sample, t
 * The locked frequency is the one at which Cs draws the R branch's current, so it is set
 * by the core alone (mirrors, OTA offset, switches); the bench oscillator only closes the loop.
 * run rises at 10 us; frequency over bench-clock cycles 50 to 60 after run, about five loop
-* time constants after the hand-over from the preset; settle_pct compares cycles 40 to 50
+* time constants after the hand-over from the preset; settle_pct compares cycles 40 to 50;
+* 0.9 ms holds 60 cycles down to 70 kHz (the crossings' slowest)
 
 .include ../blocks/bias.sp
 .include ../blocks/core.sp
@@ -23,7 +24,7 @@ rt3 t3 vdd 10k
 
 .control
 set num_threads=1
-tran 100n 0.7m 0 200n
+tran 100n 0.9m 0 200n
 meas tran ta when v(ph)=40
 meas tran tb when v(ph)=50
 meas tran tc when v(ph)=60
