@@ -197,3 +197,13 @@ Cause: the load vcos' rings ran (run high), and a running ring has no operating 
 bias, the quasi-open-loop OTA and one parked load converge alone. Fix: the load vcos are
 parked, so their tuning gates are the load; the AC figures are read at out = 0.9 V and again at
 0.65 V, which bracket the loop's own vctrl (0.68 to 0.87 V); 4 to 12 CPU-seconds a corner.
+
+## Ring missed a cycle at 1.62 V and 0 C (open)
+The crossings' short runs at ff and sf, 1.62 V and 0 C, settled in 64 and 61 cycles against 50:
+inside the lock the ring's output missed one cycle (one ring period of 8.85 us among 4.0 us ones
+at ff_162_0), and the loop took 30 cycles to recover. The same runs at reltol 1.1e-4 show no
+missed cycle (35 and 29 cycles), and Gear at 3.3e-4 shows it, so the figure hinges on the
+solver's step, as the old divider did. Suspected cause: the vco's restorer snaps through its
+own bypass devices (gated by ring), a regenerative edge that one accepted step can land
+wrongly. Removing the bypass removed the missed cycles at those two crossings (34 and 29
+cycles) but gave one at tt during the start-up, so no fix is in; listed in signoff/pending.

@@ -22,7 +22,7 @@ is open is listed, with its reason, in signoff/pending.
 | DR9 simulation time | CI's wall time, printed by .ci/run; docs/simulation.md | run C took 2317 s for its sign-off checks, of which an OTA run ended at the 30-minute limit (bench since mended, 4 to 12 CPU-s a corner in runs B) |
 | SR1 enable latch locked with clk high | novstart bench from clk = 1, run = 0 (forced_start_en_high, forced_start_en_rising) | first clk edge 1.01 us after en, both cases, every corner (run C) |
 | SR2 crossover against trim | OTA tail follows the trim code; loop bench at code 8 in CI, codes 0 and 15 by `make loop-codes` | tt 80.4 and 84.1 deg, ss_cold code 15 80.7 deg, ff_hot 83.2 and 98.4 deg (scattered) at codes 0 and 15 (runs B); ss_cold code 0 gives no crossover above the bench's lowest tone; listed |
-| RV1 divider lands in its other state inside one step | dynamic master-slave divider (blocks/nov.sp); own row divide_exact on osc.divide_errors, every corner; short bench at every crossing (run X); osc at tt with reltol 3x tighter (run D) | 0 divide errors at tt, ss_cold, ff_hot (run C) and in run D; osc at tt 99.596 kHz (run C) against 99.612 kHz (run D), 0.017 % apart; current 0.430 against 0.432 uA; start-up 28 and 28 cycles. The trapezoidal rule at reltol 1e-3 miscounts (78 errors in 1.2 ms, runs T), which is why CI runs it at 3.3e-4 |
+| RV1 divider lands in its other state inside one step | dynamic master-slave divider (blocks/nov.sp); own row divide_exact on osc.divide_errors, every corner; short bench at every crossing (run X); osc at tt with reltol 3x tighter (run D) | 0 divide errors at tt, ss_cold, ff_hot (run C) and in run D; osc at tt 99.596 kHz (run C) against 99.612 kHz (run D), 0.017 % apart; current 0.430 against 0.432 uA; start-up 28 and 28 cycles. The trapezoidal rule at reltol 1e-3 miscounts (78 errors in 1.2 ms, runs T), which is why CI runs it at 3.3e-4. 0 divide errors at all 18 crossings (run X), but at ff_162_0 and sf_162_0 the ring itself misses one cycle at CI's options and not at reltol 1.1e-4 (start-up 64 and 61 cycles against 35 and 29); listed |
 | RV2 simulation cost | docs/simulation.md (run C's table and runs T) | whole circuit 4.3 CPU-min a simulated ms at tt with 8 runs at once (run C), 2.8 in runs T, against an aim of 1.5; listed after three attempts. Run C's checks took 2317 s |
 | RV3 temperature compensation | itc generator in blocks/bias.sp, string scaled in blocks/rcnet.sp; restc bench (one resistor each) | res_high_po +521 ppm/K, res_generic_po +899 ppm/K (run B, restc), so a series cancel cannot work; temp_shift 0.43, 1.06 and 0.94 % at tt, ss_cold, ff_hot (run C), against the 3 % limit and a 1 % aim missed at ss_cold (listed) |
 | RV4 loop margin at ss_cold | vcotune (k_ring), ota bench read at out = 0.9 and 0.65 V, loop bench | k_ring 2.99, 3.85, 2.48 /V at 200 kHz (run B, vcotune); OTA 93.8, 94.3, 93.2 deg at both levels (runs B); loop 80.8, 73.7, 73.0 deg (run C) after a nulling resistor in the Miller path (see Design failures) |
