@@ -30,7 +30,9 @@ trim code 8. Run C is the sign-off run of 25 December 2026 (`signoff run
 signoff/turtle_tick.toml` in a clean clone, the options of signoff/turtle_tick.toml: trapezoidal,
 reltol = 3.3e-4, chgtol = 1e-16, abstol = 1e-14); runs B are single benches of the same design
 (`signoff sim signoff/turtle_tick.toml BENCH --corner CORNER`), made where a bench changed after
-run C; run D is the osc bench at tt with reltol three times tighter (1.1e-4). The sign-off's own
+run C; run D is the osc bench at tt with reltol three times tighter (1.1e-4); run E, the CI run of
+26 December 2026 (`.ci/run` in a clean clone, 936 s on 8 cores), gave run C's figures and the ota
+runs B's again. The sign-off's own
 table is written to build/signoff/turtle_tick/spec/table.md by `make test`. No figure here is from
 a model or an extracted layout. The crossings (every process at both supply and temperature
 ends) are in docs/corners.md, the simulation cost and the solver study in docs/simulation.md.
@@ -41,7 +43,7 @@ ends) are in docs/corners.md, the simulation cost and the solver study in docs/s
 | supply current, locked | 0.430 uA (0.432 in run D) | 0.329 uA | 0.639 uA | 1.0 uA at tt (0.5 uA stretch) | C, osc |
 | start-up, worst of supply ramp and re-enable | 28 cycles | 29 cycles | 22 cycles | 50 cycles | C, osc |
 | divide errors (clk periods not holding two ring periods) | 0 | 0 | 0 | 0 | C, osc |
-| phase gap, lower bound from the samples | -17.7 ns (21.7 ns in run D; open) | unresolved | unresolved | at least 10 ns | C, osc; D |
+| phase gap, lower bound from the samples | -17.7 ns (21.7 ns in run D; open) | -31.0 ns (open) | -14.5 ns (open) | at least 10 ns | E, osc; D |
 | phase gap, nov alone | 43.3 ns | 58.5 ns | 27.0 ns | | C, novstart |
 | phi1 duty | 49.66 % | 49.66 % | 49.87 % | | C, osc |
 | clk_out's shortest pulse | 4.79 us | 5.72 us | 3.90 us | | C, osc |

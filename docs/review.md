@@ -4,7 +4,9 @@ Each case of the Design review is covered by a run or a test. Run C is the sign-
 25 December 2026 on the schematic (`signoff run signoff/turtle_tick.toml` in a clean clone, with
 the options of signoff/turtle_tick.toml); runs B are single benches of the same design
 (`signoff sim signoff/turtle_tick.toml BENCH --corner CORNER`), made where a bench changed after
-run C or where CI does not run it; run D is the osc bench at tt with reltol 1.1e-4; runs T are
+run C or where CI does not run it; run D is the osc bench at tt with reltol 1.1e-4; run E is the
+CI run of 26 December 2026 (`.ci/run` in a clean clone), whose figures equal run C's except the
+ota bench's (mended since run C); runs T are
 the tolerance study of docs/simulation.md; run X is `make corners` (docs/corners.md). Loop
 figures at codes 0 and 15 are runs B with Gear at reltol 1e-3, before the options changed. What
 is open is listed, with its reason, in signoff/pending.
@@ -19,11 +21,11 @@ is open is listed, with its reason, in signoff/pending.
 | DR6 runt on disable | osc disables at each clock level and prints clk_out's shortest pulse | shortest pulse 4.79, 5.72 and 3.90 us at tt, ss_cold, ff_hot; the clock stops low at every corner (run C) |
 | DR7 re-enable with vc charged | osc case with en low for 50 us, then high | re-enable settles in 28, 29 and 22 cycles at tt, ss_cold, ff_hot (run C) |
 | DR8 ready against the 50-cycle row | osc counts settling on nov's clk | tick_ctrl is not built; listed |
-| DR9 simulation time | CI's wall time, printed by .ci/run; docs/simulation.md | run C took 2317 s for its sign-off checks, of which an OTA run ended at the 30-minute limit (bench since mended, 4 to 12 CPU-s a corner in runs B) |
+| DR9 simulation time | CI's wall time, printed by .ci/run; docs/simulation.md | run E, the CI run of 26 December 2026, took 936 s on 8 cores (113.8 CPU-minutes of analysis); run C took 2317 s before the ota bench was mended |
 | SR1 enable latch locked with clk high | novstart bench from clk = 1, run = 0 (forced_start_en_high, forced_start_en_rising) | first clk edge 1.01 us after en, both cases, every corner (run C) |
 | SR2 crossover against trim | OTA tail follows the trim code; loop bench at code 8 in CI, codes 0 and 15 by `make loop-codes` | tt 80.4 and 84.1 deg, ss_cold code 15 80.7 deg, ff_hot 83.2 and 98.4 deg (scattered) at codes 0 and 15 (runs B); ss_cold code 0 gives no crossover above the bench's lowest tone; listed |
 | RV1 divider lands in its other state inside one step | dynamic master-slave divider (blocks/nov.sp); own row divide_exact on osc.divide_errors, every corner; short bench at every crossing (run X); osc at tt with reltol 3x tighter (run D) | 0 divide errors at tt, ss_cold, ff_hot (run C) and in run D; osc at tt 99.596 kHz (run C) against 99.612 kHz (run D), 0.017 % apart; current 0.430 against 0.432 uA; start-up 28 and 28 cycles. The trapezoidal rule at reltol 1e-3 miscounts (78 errors in 1.2 ms, runs T), which is why CI runs it at 3.3e-4. 0 divide errors at all 18 crossings (run X), but at ff_162_0 and sf_162_0 the ring itself misses one cycle at CI's options and not at reltol 1.1e-4 (start-up 64 and 61 cycles against 35 and 29); listed |
-| RV2 simulation cost | docs/simulation.md (run C's table and runs T) | whole circuit 4.3 CPU-min a simulated ms at tt with 8 runs at once (run C), 2.8 in runs T, against an aim of 1.5; listed after three attempts. Run C's checks took 2317 s |
+| RV2 simulation cost | docs/simulation.md (run E's table and runs T) | whole circuit 2.9 CPU-min a simulated ms at tt in the CI run (osc, run E), 2.8 in runs T, against an aim of 1.5; listed after three attempts. CI took 936 s (run E) |
 | RV3 temperature compensation | itc generator in blocks/bias.sp, string scaled in blocks/rcnet.sp; restc bench (one resistor each) | res_high_po +521 ppm/K, res_generic_po +899 ppm/K (run B, restc), so a series cancel cannot work; temp_shift 0.43, 1.06 and 0.94 % at tt, ss_cold, ff_hot (run C), against the 3 % limit and a 1 % aim missed at ss_cold (listed) |
 | RV4 loop margin at ss_cold | vcotune (k_ring), ota bench read at out = 0.9 and 0.65 V, loop bench | k_ring 2.99, 3.85, 2.48 /V at 200 kHz (run B, vcotune); OTA 93.8, 94.3, 93.2 deg at both levels (runs B); loop 80.8, 73.7, 73.0 deg (run C) after a nulling resistor in the Miller path (see Design failures) |
 | RV5 bias start-up at ss_cold | bias bench (bias_startup), planted open start-up branch | 22.8, 29.5, 20.1 us at tt, ss_cold, ff_hot; bias_ok 31 to 34 us after run; fault caught at every corner (run C) |

@@ -35,78 +35,79 @@ trapezoidal rule agree at 3.3e-4 (99.61 and 99.60 kHz), and the trapezoidal rule
 alone reads about 0.7 % above the whole circuit, since the bench oscillator's phases differ from
 nov's (gap and edges). See Design failures, Frequency moved with the solver's current tolerance.
 The whole circuit costs 2.8 CPU-minutes a simulated ms at tt with these options on the loaded
-machine (1.5 is the aim; listed in signoff/pending).
+machine and 2.9 in the CI run (osc, run E); 1.5 is the aim (listed in signoff/pending).
 
 The same options at ss_cold and ff_hot over 1.2 ms: 82.44 and 125.03 kHz, no divide error, 148
 and 250 CPU-seconds.
 
-## Cost of each run (run C)
+## Cost of each run (run E, the CI run)
 
-Written by benches/simtime.py (`make simtime`) from run C, the sign-off run of 25 December 2026 in a
-clean clone on this machine's 8 cores: simulated time from each deck's tran lines, CPU time
-from ngspice's analysis time, wall time from the run folder. Runs C's ota rows are of the
-bench before its load rings were parked (at ss_cold it found no operating point, read no AC
-figure and took 22 CPU-minutes); the mended bench took 3.7, 12.0 and 7.1 CPU-seconds at tt,
-ss_cold and ff_hot (runs B). coretemp, restc and vcotune carry no row and do not run in CI.
+Written by benches/simtime.py (`make simtime`) from run E, the CI run of 26 December 2026
+(`.ci/run` in a clean clone with an empty HOME, on this machine's 8 cores with nothing else
+running; its wall time was 936 s, of which 919 s were the specification's checks): simulated
+time from each deck's tran lines, CPU time from ngspice's analysis time, wall time from the run
+folder. coretemp, restc and vcotune carry no row and do not run in CI. Run C, the sign-off run
+before the ota bench was mended, took 209.6 CPU-minutes and 2317 s for the same checks with
+other runs beside it.
 
 | bench | corner | simulated ms | CPU min | wall min | CPU min a simulated ms |
 |---|---|---|---|---|---|
-| bias | ff_hot | 1.2 | 0.26 | 0.27 | 0.21 |
-| bias | ss_cold | 1.2 | 0.33 | 0.35 | 0.27 |
-| bias | tt | 1.2 | 0.32 | 0.34 | 0.27 |
-| line | ff_hot_temp_0 | 1.9 | 12.05 | 12.09 | 6.34 |
-| line | ff_hot_temp_70 | 1.9 | 10.30 | 10.33 | 5.42 |
-| line | ss_cold_temp_0 | 1.9 | 7.71 | 7.75 | 4.06 |
-| line | ss_cold_temp_70 | 1.9 | 7.64 | 7.68 | 4.02 |
-| line | tt_temp_0 | 1.9 | 8.95 | 8.98 | 4.71 |
-| line | tt_temp_70 | 1.9 | 9.79 | 9.82 | 5.15 |
-| loop | ff_hot | 1.6 | 8.68 | 8.72 | 5.43 |
-| loop | ss_cold | 1.6 | 5.09 | 5.12 | 3.18 |
-| loop | tt | 1.6 | 6.51 | 6.54 | 4.07 |
-| mc | tt_sample_1 | 0.7 | 0.33 | 0.35 | 0.47 |
-| mc | tt_sample_10 | 0.7 | 0.38 | 0.40 | 0.54 |
-| mc | tt_sample_11 | 0.7 | 0.37 | 0.39 | 0.53 |
-| mc | tt_sample_12 | 0.7 | 0.35 | 0.37 | 0.50 |
-| mc | tt_sample_13 | 0.7 | 0.32 | 0.35 | 0.46 |
-| mc | tt_sample_14 | 0.7 | 0.33 | 0.34 | 0.47 |
-| mc | tt_sample_15 | 0.7 | 0.31 | 0.33 | 0.44 |
-| mc | tt_sample_16 | 0.7 | 0.30 | 0.33 | 0.43 |
-| mc | tt_sample_17 | 0.7 | 0.33 | 0.35 | 0.47 |
-| mc | tt_sample_18 | 0.7 | 0.35 | 0.37 | 0.50 |
-| mc | tt_sample_19 | 0.7 | 0.32 | 0.34 | 0.45 |
-| mc | tt_sample_2 | 0.7 | 0.40 | 0.42 | 0.57 |
-| mc | tt_sample_20 | 0.7 | 0.31 | 0.32 | 0.44 |
-| mc | tt_sample_21 | 0.7 | 0.31 | 0.33 | 0.44 |
-| mc | tt_sample_22 | 0.7 | 0.39 | 0.40 | 0.55 |
-| mc | tt_sample_23 | 0.7 | 0.36 | 0.38 | 0.51 |
-| mc | tt_sample_24 | 0.7 | 0.32 | 0.34 | 0.46 |
-| mc | tt_sample_25 | 0.7 | 0.35 | 0.37 | 0.50 |
-| mc | tt_sample_26 | 0.7 | 0.34 | 0.36 | 0.49 |
-| mc | tt_sample_27 | 0.7 | 0.34 | 0.36 | 0.48 |
-| mc | tt_sample_28 | 0.7 | 0.34 | 0.36 | 0.49 |
-| mc | tt_sample_29 | 0.7 | 0.31 | 0.33 | 0.45 |
-| mc | tt_sample_3 | 0.7 | 0.36 | 0.38 | 0.52 |
-| mc | tt_sample_30 | 0.7 | 0.32 | 0.34 | 0.45 |
-| mc | tt_sample_4 | 0.7 | 0.35 | 0.36 | 0.49 |
-| mc | tt_sample_5 | 0.7 | 0.37 | 0.38 | 0.53 |
-| mc | tt_sample_6 | 0.7 | 0.39 | 0.41 | 0.55 |
-| mc | tt_sample_7 | 0.7 | 0.32 | 0.34 | 0.46 |
-| mc | tt_sample_8 | 0.7 | 0.32 | 0.34 | 0.46 |
-| mc | tt_sample_9 | 0.7 | 0.33 | 0.35 | 0.47 |
-| novstart | ff_hot | 0.1 | 0.41 | 0.42 | 4.05 |
-| novstart | ss_cold | 0.1 | 0.53 | 0.55 | 5.31 |
-| novstart | tt | 0.1 | 0.52 | 0.53 | 5.16 |
-| osc | ff_hot | 3 | 15.95 | 15.98 | 5.32 |
-| osc | ss_cold | 3 | 10.15 | 10.19 | 3.38 |
-| osc | tt | 3 | 12.93 | 12.97 | 4.31 |
-| ota | ff_hot | 1.5 | 18.85 | 18.90 | 12.57 |
-| ota | ss_cold | 1.5 | 21.80 | 21.85 | 14.54 |
-| ota | tt | 1.5 | 4.75 | 4.80 | 3.17 |
-| tempco | ff_hot | 2.4 | 11.61 | 11.63 | 4.84 |
-| tempco | ss_cold | 2.4 | 8.24 | 8.27 | 3.43 |
-| tempco | tt | 2.4 | 9.71 | 9.73 | 4.04 |
-| trim | ff_hot | 5.65 | 2.26 | 2.28 | 0.40 |
-| trim | ss_cold | 5.65 | 1.92 | 1.94 | 0.34 |
-| trim | tt | 5.65 | 2.14 | 2.15 | 0.38 |
+| bias | ff_hot | 1.2 | 0.20 | 0.21 | 0.17 |
+| bias | ss_cold | 1.2 | 0.19 | 0.20 | 0.16 |
+| bias | tt | 1.2 | 0.22 | 0.24 | 0.19 |
+| line | ff_hot_temp_0 | 1.9 | 6.93 | 6.96 | 3.65 |
+| line | ff_hot_temp_70 | 1.9 | 7.62 | 7.64 | 4.01 |
+| line | ss_cold_temp_0 | 1.9 | 4.22 | 4.25 | 2.22 |
+| line | ss_cold_temp_70 | 1.9 | 4.78 | 4.81 | 2.51 |
+| line | tt_temp_0 | 1.9 | 6.31 | 6.35 | 3.32 |
+| line | tt_temp_70 | 1.9 | 6.29 | 6.33 | 3.31 |
+| loop | ff_hot | 1.6 | 5.32 | 5.34 | 3.32 |
+| loop | ss_cold | 1.6 | 3.43 | 3.46 | 2.15 |
+| loop | tt | 1.6 | 4.82 | 4.85 | 3.01 |
+| mc | tt_sample_1 | 0.9 | 0.29 | 0.30 | 0.32 |
+| mc | tt_sample_10 | 0.9 | 0.32 | 0.33 | 0.35 |
+| mc | tt_sample_11 | 0.9 | 0.28 | 0.29 | 0.31 |
+| mc | tt_sample_12 | 0.9 | 0.29 | 0.30 | 0.32 |
+| mc | tt_sample_13 | 0.9 | 0.28 | 0.29 | 0.31 |
+| mc | tt_sample_14 | 0.9 | 0.28 | 0.30 | 0.31 |
+| mc | tt_sample_15 | 0.9 | 0.35 | 0.36 | 0.39 |
+| mc | tt_sample_16 | 0.9 | 0.29 | 0.30 | 0.32 |
+| mc | tt_sample_17 | 0.9 | 0.29 | 0.30 | 0.32 |
+| mc | tt_sample_18 | 0.9 | 0.29 | 0.30 | 0.32 |
+| mc | tt_sample_19 | 0.9 | 0.30 | 0.32 | 0.34 |
+| mc | tt_sample_2 | 0.9 | 0.30 | 0.31 | 0.33 |
+| mc | tt_sample_20 | 0.9 | 0.29 | 0.30 | 0.32 |
+| mc | tt_sample_21 | 0.9 | 0.28 | 0.29 | 0.31 |
+| mc | tt_sample_22 | 0.9 | 0.28 | 0.30 | 0.31 |
+| mc | tt_sample_23 | 0.9 | 0.32 | 0.33 | 0.35 |
+| mc | tt_sample_24 | 0.9 | 0.30 | 0.32 | 0.34 |
+| mc | tt_sample_25 | 0.9 | 0.27 | 0.28 | 0.29 |
+| mc | tt_sample_26 | 0.9 | 0.27 | 0.28 | 0.30 |
+| mc | tt_sample_27 | 0.9 | 0.30 | 0.32 | 0.34 |
+| mc | tt_sample_28 | 0.9 | 0.28 | 0.30 | 0.31 |
+| mc | tt_sample_29 | 0.9 | 0.28 | 0.29 | 0.31 |
+| mc | tt_sample_3 | 0.9 | 0.32 | 0.33 | 0.35 |
+| mc | tt_sample_30 | 0.9 | 0.29 | 0.31 | 0.33 |
+| mc | tt_sample_4 | 0.9 | 0.29 | 0.30 | 0.32 |
+| mc | tt_sample_5 | 0.9 | 0.27 | 0.28 | 0.30 |
+| mc | tt_sample_6 | 0.9 | 0.30 | 0.31 | 0.33 |
+| mc | tt_sample_7 | 0.9 | 0.30 | 0.32 | 0.33 |
+| mc | tt_sample_8 | 0.9 | 0.30 | 0.32 | 0.33 |
+| mc | tt_sample_9 | 0.9 | 0.30 | 0.31 | 0.33 |
+| novstart | ff_hot | 0.1 | 0.38 | 0.39 | 3.79 |
+| novstart | ss_cold | 0.1 | 0.35 | 0.36 | 3.50 |
+| novstart | tt | 0.1 | 0.39 | 0.40 | 3.91 |
+| osc | ff_hot | 3 | 10.82 | 10.85 | 3.61 |
+| osc | ss_cold | 3 | 7.25 | 7.28 | 2.42 |
+| osc | tt | 3 | 8.70 | 8.73 | 2.90 |
+| ota | ff_hot | 1 | 0.11 | 0.12 | 0.11 |
+| ota | ss_cold | 1 | 0.20 | 0.21 | 0.20 |
+| ota | tt | 1 | 0.06 | 0.08 | 0.06 |
+| tempco | ff_hot | 2.4 | 8.59 | 8.62 | 3.58 |
+| tempco | ss_cold | 2.4 | 5.71 | 5.73 | 2.38 |
+| tempco | tt | 2.4 | 6.70 | 6.72 | 2.79 |
+| trim | ff_hot | 5.65 | 2.11 | 2.12 | 0.37 |
+| trim | ss_cold | 5.65 | 1.56 | 1.58 | 0.28 |
+| trim | tt | 5.65 | 1.78 | 1.80 | 0.32 |
 
-57 runs, 209.6 CPU-minutes of analysis in all
+57 runs, 113.8 CPU-minutes of analysis in all
