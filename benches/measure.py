@@ -27,11 +27,13 @@ def edges_of(data, name, supply):
 def phase_gap_bound(data, supply, start, stop):
     level = 0.5 * float(np.max(supply))
     time = cm.column(data, "time")
-    rise_1, _ = cm.crossing_bounds(time, cm.column(data, "phi1"), level, True)
-    _, fall_1 = cm.crossing_bounds(time, cm.column(data, "phi1"), level, False)
-    rise_2, _ = cm.crossing_bounds(time, cm.column(data, "phi2"), level, True)
-    _, fall_2 = cm.crossing_bounds(time, cm.column(data, "phi2"), level, False)
-    return cm.shortest_gap(rise_1, fall_1, rise_2, fall_2, start, stop)
+    edges = []
+    for name in ("phi1", "phi2"):
+        value = cm.column(data, name)
+        rise, _ = cm.crossing_bounds(time, value, level, True)
+        _, fall = cm.crossing_bounds(time, value, level, False)
+        edges += [rise, fall]
+    return cm.shortest_gap(*edges, start, stop)
 
 
 def osc(folder):
@@ -42,7 +44,6 @@ def osc(folder):
     clk_rise, clk_fall = edges_of(data, "clk", supply)
     en_rise, en_fall = edges_of(data, "en", supply)
     phi_rise, phi_fall = edges_of(data, "phi1", supply)
-    phi2_rise, phi2_fall = edges_of(data, "phi2", supply)
     ring_rise, _ = edges_of(data, "ring", supply)
 
     # events: end of the supply ramp, disable at clock high, re-enable, disable at clock low

@@ -207,3 +207,17 @@ solver's step, as the old divider did. Suspected cause: the vco's restorer snaps
 own bypass devices (gated by ring), a regenerative edge that one accepted step can land
 wrongly. Removing the bypass removed the missed cycles at those two crossings (34 and 29
 cycles) but gave one at tt during the start-up, so no fix is in; listed in signoff/pending.
+
+## Phase gap read 0.09 ns in the whole circuit
+osc read a shortest gap of 0.09 ns at tt and an overlap of 0.10 ns at ss_cold, while nov alone
+gives 27 to 59 ns. In 7 of 99 locked cycles at tt one accepted step of 12 to 30 ns held a
+phase's fall, the starved delay's whole ramp and the other phase's rise, and interpolating both
+crossings inside that one step put them together. Cause: the measurement trusted interpolation
+across steps longer than the gap. Fix: osc reads the gap as a lower bound from the samples that
+bracket each crossing (a rise at the sample before it, a fall at the sample after it), so an
+unresolved edge reads negative instead of a false figure; at CI's options the row stays open.
+
+## mc had no figure at the slow crossings
+At the ss crossings (82 kHz) and ff with res and cap high (73 kHz) the 0.7 ms mc run ended before
+bench-clock cycle 60, so its frequency read nothing. Fix: 0.9 ms, which holds 60 cycles down to
+70 kHz.
