@@ -16,7 +16,8 @@ typ:
 corners:
 	mkdir -p build
 	$(SIGNOFF) sim benches/crossings.toml short bias ota vcotune novstart mc --samples 0 \
-	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings | tee build/crossings.log
+	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings > build/crossings.log; \
+	  status=$$?; cat build/crossings.log; exit $$status
 	$(PYTHON) benches/corners.py build/crossings build/crossings.log \
 	  "Run X: make corners of $$(date -u +%Y-%m-%d)" > build/corners.md
 	mv build/corners.md docs/corners.md
