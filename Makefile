@@ -2,18 +2,46 @@ SIGNOFF ?= signoff
 CONFIG := signoff/turtle_tick.toml
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 CROSSINGS := ss_162_0,ss_162_70,ss_198_0,ss_198_70,ff_162_0,ff_162_70,ff_198_0,ff_198_70,sf_162_0,sf_162_70,sf_198_0,sf_198_70,fs_162_0,fs_162_70,fs_198_0,fs_198_70,ff_rchigh_198_70,ss_rclow_162_0
 JOBS ?= 6
 
-.PHONY: typ corners mc ota loop loop-codes bias line tempco trim test unit simtime
+.PHONY: typ corners mc ota loop loop-codes bias line tempco trim test unit simtime layout lvs pex check-heads layout-png
 
-typ:
+# the drawn core: GDS from layout/core.py, DRC and LVS (KLayout and Magic, through signoff),
+# and the extracted netlist that every bench then simulates in place of core's schematic
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py blocks/core.sp blocks/rcnet.sp blocks/ota.sp
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/core.py $@
+
+lvs: layout
+	$(SIGNOFF) run signoff/core.toml --only drc,lvs
+
+# Magic's netlist (build/extracted/core.spice), then couplings under 1 fF lumped to ground
+# (layout/reduce_pex.py), the netlist that the benches simulate
+pex: build/layout/core_lumped.spice
+
+build/layout/core_lumped.spice: build/layout/core.gds layout/reduce_pex.py
+	$(SIGNOFF) extract signoff/core.toml core -D lumped=
+	$(PYTHON) layout/reduce_pex.py build/extracted/core.spice $@
+
+# the layout's picture in the docs
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/core.gds docs/core_layout.png 900
+
+# every resistor head holds a contact: Magic's extraction does not look (layout/res_heads.drc)
+check-heads: layout
+	klayout -b -r layout/res_heads.drc -rd input=build/layout/core.gds
+
+typ: pex
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
 
 # every block's shortest bench and the short whole-circuit run at the crossings, outside CI;
 # the table goes to docs/corners.md
-corners:
+corners: pex
 	mkdir -p build
 	$(SIGNOFF) sim benches/crossings.toml short bias ota vcotune novstart mc --samples 0 \
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings > build/crossings.log; \
@@ -22,21 +50,22 @@ corners:
 	  "Run X: make corners of $$(date -u +%Y-%m-%d)" > build/corners.md
 	mv build/corners.md docs/corners.md
 
-mc:
+mc: pex
 	$(SIGNOFF) sim $(CONFIG) mc --corner tt --samples 30
 
 # loop margin at the ends of the trim, outside CI
-loop-codes:
+loop-codes: pex
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --at code=0,15
 
-ota loop bias line tempco trim:
+ota loop bias line tempco trim: pex
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: unit
+test: unit check-heads pex
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/core.toml
 
 # simulated, CPU and wall time of each run of the last sign-off run
 simtime:

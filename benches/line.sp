@@ -1,12 +1,14 @@
 turtle-tick line: frequency at 1.8, 1.62, 1.98 and again 1.8 V inside one lock, trim code 8
-* en at 10 us with the supply at 1.8 V; the supply steps in 10 us ramps at 0.6, 1.03 and
-* 1.46 ms, so that each window ends at least five loop time constants after its step;
-* frequency over the last 10 clk cycles before each step and before the end
-* (benches/measure.py)
+* en at 10 us with the supply at 1.8 V; the supply steps in 10 us ramps at 0.8, 1.35 and
+* 1.9 ms. A step kicks the frequency by up to 17 % (at ss_cold, 0 C), which the loop removes
+* with a time constant of about 60 us there, so each 10-cycle window starts at least seven
+* time constants after its step (0.55 ms a level), and the first 0.8 ms after en, past the
+* start-up's slower tail; frequency over the last 10 clk cycles before each step and before
+* the end (benches/measure.py)
 
 .include ../blocks/turtle_tick.sp
 
-vsup vdd 0 pwl(0 1.8 0.6m 1.8 0.61m 1.62 1.03m 1.62 1.04m 1.98 1.46m 1.98 1.47m 1.8)
+vsup vdd 0 pwl(0 1.8 0.8m 1.8 0.81m 1.62 1.35m 1.62 1.36m 1.98 1.9m 1.98 1.91m 1.8)
 xdut vdd 0 en t0 t1 t2 t3 clk turtle_tick
 rt0 t0 0 10k
 rt1 t1 0 10k
@@ -21,7 +23,7 @@ cen en 0 1p
 
 .control
 set num_threads=1
-tran 50n 1.9m 0 100n
+tran 50n 2.45m 0 100n
 let vdd = v(vdd)
 let clk = v(clk)
 set wr_singlescale

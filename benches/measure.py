@@ -113,7 +113,7 @@ def loop(folder):
 
 # supply steps of benches/line.sp; each figure is the last 10 cycles before a step or the end;
 # the last level returns to 1.8 V and is compared with the first
-LINE_STEPS = (0.6e-3, 1.03e-3, 1.46e-3)
+LINE_STEPS = (0.8e-3, 1.35e-3, 1.9e-3)
 LINE_LEVELS = (1.8, 1.62, 1.98, 1.8)
 
 

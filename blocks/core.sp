@@ -34,9 +34,6 @@ xrt2 vrep vrep vdeg2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 xrd2 vdeg2 vss vss sky130_fd_pr__res_high_po w=0.35 l=4800
 xrg vrep vctrl preset presetb vdd vss rcnet_tg
 
-* wire loads (estimated; dropped once drawn)
-cwctl vctrl vss 100f
-cwvbp vbp vss 50f
 .ends core
 
 * nand2: y = !(a & b)

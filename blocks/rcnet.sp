@@ -42,39 +42,72 @@ xmc8b vc vbp mc8 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps
 
 * resistor string, w = 0.35
 * taps at R8*1.037^(8-code) above ground, R8 = 2.03 Mohm/(1 + itc/I) = 1.91 Mohm, with
-* itc/I = 0.062 at tt and 27 C (read from the locked frequency); 995 ohm/um body, 713 ohm head
+* itc/I = 0.062 at tt and 27 C (read from the locked frequency); 995 ohm/um body, 480 ohm a head
+* each segment is two series halves, the two columns the layout draws, so their four heads are
+* simulated: a half is l/2 - 0.483 um of the one-piece length l
 * the bottom 16 units (92.6 kohm each) form R(15)
-xrt0 vr tap1 vss sky130_fd_pr__res_high_po w=0.35 l=90.71
-xrt1 tap1 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=87.44
-xrt2 tap2 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=84.29
-xrt3 tap3 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=81.25
-xrt4 tap4 tap5 vss sky130_fd_pr__res_high_po w=0.35 l=78.32
-xrt5 tap5 tap6 vss sky130_fd_pr__res_high_po w=0.35 l=75.49
-xrt6 tap6 tap7 vss sky130_fd_pr__res_high_po w=0.35 l=72.76
-xrt7 tap7 tap8 vss sky130_fd_pr__res_high_po w=0.35 l=70.13
-xrt8 tap8 tap9 vss sky130_fd_pr__res_high_po w=0.35 l=67.59
-xrt9 tap9 tap10 vss sky130_fd_pr__res_high_po w=0.35 l=65.15
-xrt10 tap10 tap11 vss sky130_fd_pr__res_high_po w=0.35 l=62.79
-xrt11 tap11 tap12 vss sky130_fd_pr__res_high_po w=0.35 l=60.51
-xrt12 tap12 tap13 vss sky130_fd_pr__res_high_po w=0.35 l=58.32
-xrt13 tap13 tap14 vss sky130_fd_pr__res_high_po w=0.35 l=56.21
-xrt14 tap14 tap15 vss sky130_fd_pr__res_high_po w=0.35 l=54.17
-xru1 tap15 u1 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
-xru2 u1 u2 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
-xru3 u2 u3 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
-xru4 u3 u4 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
-xru5 u4 u5 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
-xru6 u5 u6 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
-xru7 u6 u7 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
-xru8 u7 u8 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
-xru9 u8 u9 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
-xru10 u9 u10 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
-xru11 u10 u11 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
-xru12 u11 u12 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
-xru13 u12 u13 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
-xru14 u13 u14 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
-xru15 u14 u15 vss sky130_fd_pr__res_high_po w=0.35 l=92.15
-xru16 u15 vss vss sky130_fd_pr__res_high_po w=0.35 l=92.15
+xrt0a vr rt0m vss sky130_fd_pr__res_high_po w=0.35 l=44.872
+xrt0b rt0m tap1 vss sky130_fd_pr__res_high_po w=0.35 l=44.872
+xrt1a tap1 rt1m vss sky130_fd_pr__res_high_po w=0.35 l=43.237
+xrt1b rt1m tap2 vss sky130_fd_pr__res_high_po w=0.35 l=43.237
+xrt2a tap2 rt2m vss sky130_fd_pr__res_high_po w=0.35 l=41.662
+xrt2b rt2m tap3 vss sky130_fd_pr__res_high_po w=0.35 l=41.662
+xrt3a tap3 rt3m vss sky130_fd_pr__res_high_po w=0.35 l=40.142
+xrt3b rt3m tap4 vss sky130_fd_pr__res_high_po w=0.35 l=40.142
+xrt4a tap4 rt4m vss sky130_fd_pr__res_high_po w=0.35 l=38.677
+xrt4b rt4m tap5 vss sky130_fd_pr__res_high_po w=0.35 l=38.677
+xrt5a tap5 rt5m vss sky130_fd_pr__res_high_po w=0.35 l=37.262
+xrt5b rt5m tap6 vss sky130_fd_pr__res_high_po w=0.35 l=37.262
+xrt6a tap6 rt6m vss sky130_fd_pr__res_high_po w=0.35 l=35.897
+xrt6b rt6m tap7 vss sky130_fd_pr__res_high_po w=0.35 l=35.897
+xrt7a tap7 rt7m vss sky130_fd_pr__res_high_po w=0.35 l=34.582
+xrt7b rt7m tap8 vss sky130_fd_pr__res_high_po w=0.35 l=34.582
+xrt8a tap8 rt8m vss sky130_fd_pr__res_high_po w=0.35 l=33.312
+xrt8b rt8m tap9 vss sky130_fd_pr__res_high_po w=0.35 l=33.312
+xrt9a tap9 rt9m vss sky130_fd_pr__res_high_po w=0.35 l=32.092
+xrt9b rt9m tap10 vss sky130_fd_pr__res_high_po w=0.35 l=32.092
+xrt10a tap10 rt10m vss sky130_fd_pr__res_high_po w=0.35 l=30.912
+xrt10b rt10m tap11 vss sky130_fd_pr__res_high_po w=0.35 l=30.912
+xrt11a tap11 rt11m vss sky130_fd_pr__res_high_po w=0.35 l=29.772
+xrt11b rt11m tap12 vss sky130_fd_pr__res_high_po w=0.35 l=29.772
+xrt12a tap12 rt12m vss sky130_fd_pr__res_high_po w=0.35 l=28.677
+xrt12b rt12m tap13 vss sky130_fd_pr__res_high_po w=0.35 l=28.677
+xrt13a tap13 rt13m vss sky130_fd_pr__res_high_po w=0.35 l=27.622
+xrt13b rt13m tap14 vss sky130_fd_pr__res_high_po w=0.35 l=27.622
+xrt14a tap14 rt14m vss sky130_fd_pr__res_high_po w=0.35 l=26.602
+xrt14b rt14m tap15 vss sky130_fd_pr__res_high_po w=0.35 l=26.602
+xru1a tap15 ru1m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru1b ru1m u1 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru2a u1 ru2m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru2b ru2m u2 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru3a u2 ru3m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru3b ru3m u3 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru4a u3 ru4m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru4b ru4m u4 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru5a u4 ru5m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru5b ru5m u5 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru6a u5 ru6m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru6b ru6m u6 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru7a u6 ru7m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru7b ru7m u7 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru8a u7 ru8m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru8b ru8m u8 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru9a u8 ru9m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru9b ru9m u9 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru10a u9 ru10m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru10b ru10m u10 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru11a u10 ru11m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru11b ru11m u11 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru12a u11 ru12m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru12b ru12m u12 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru13a u12 ru13m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru13b ru13m u13 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru14a u13 ru14m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru14b ru14m u14 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru15a u14 ru15m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru15b ru15m u15 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru16a u15 ru16m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+xru16b ru16m vss vss sky130_fd_pr__res_high_po w=0.35 l=45.592
 
 * trim and run complements, static: long L for low leakage
 xit0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -121,8 +154,10 @@ xc3 b3 c1 t2 t2b vdd vss rcnet_tg
 xd0 c0 vtap t3b t3 vdd vss rcnet_tg
 xd1 c1 vtap t3 t3b vdd vss rcnet_tg
 
-* sampled capacitor, 50 x 50 um (5.03 pF), bottom plate grounded
-xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* sampled capacitor, 49.57 x 49.57 um (4.94 pF), bottom plate grounded: with the drawn core's
+* wiring on cs (about 50 fF) it lands at code 8 where 50 x 50 um did on the schematic, which
+* the extracted core ran 1.7 % slow
+xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=49.57 l=49.57
 xs1n vc phi1 cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs1p vc phi1b cs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2n cs phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -136,10 +171,6 @@ xcft vtap vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 * power-down: vr to ground (Cs and vc are emptied by phi1 and phi2 both on)
 xgr vr runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire loads (estimated; dropped once drawn)
-cwvc vc vss 20f
-cwvt vtap vss 20f
-cwvr vr vss 20f
 .ends rcnet
 
 * transmission gate: a b, gate of the nfet, gate of the pfet

@@ -69,6 +69,27 @@ the other's rise; it is listed in signoff/pending with the figures above.
 What is not met or not built yet is listed, with its reason and best figure, in
 `signoff/pending`, which CI prints.
 
+## Drawn core
+
+![core layout](docs/core_layout.png)
+
+`make layout` draws the core (rcnet, the OTA and the vctrl preset: 245 devices) with one
+klayout.db script, layout/core.py, into build/layout/core.gds: 257.6 x 152.3 um, 0.0392 mm2
+against the architecture's 0.03 mm2 (listed). From the bottom: the res_high_po array (278
+columns at 0.9 um, both ends of every resistor at the heads that face the channel above), with
+the four MIM capacitors over it; a channel of metal-2 tracks, one a net; the NMOS row with the
+OTA's input pair in its own n-well; a second channel; the PMOS row. The branch sources stand in
+R C C R order and the input pair's eight 3 um fingers in A B B A B A A B order, so each pair
+shares one centroid; the string's 16 units and 15 trimmed segments alternate along the array.
+Ports are labelled on metal 2 in the top cell. `make lvs` runs KLayout's and Magic's DRC and
+Magic and netgen's LVS through signoff (signoff/core.toml, kind analog); `make pex` writes Magic's
+netlist and the one the benches simulate, with couplings under 1 fF lumped to ground
+(layout/reduce_pex.py, 0.09 % on the frequency, docs/simulation.md). signoff/core.toml holds one
+row on the core alone, the frequency at code 8 to which it locks the bench oscillator, and two
+planted layout faults. `make check-heads` checks that every resistor head holds a contact, which
+Magic's extraction does not see (Design failures, Missing resistor-head contact invisible to
+LVS). docs/core_layout.png is written by `make layout-png` (layout/png.py).
+
 ## Pins
 
 | pin | direction | function |
@@ -80,13 +101,16 @@ What is not met or not built yet is listed, with its reason and best figure, in
 
 ## Tools and set-up
 
-The project needs ngspice (45), Python 3 with NumPy and pytest, and `signoff`, the sign-off
+The project needs ngspice (45), Python 3 with NumPy and pytest, KLayout (its Python module for
+layout/core.py, its batch mode for the head check), and `signoff`, the sign-off
 command installed on this machine, which judges every bench against the locked limits. Only a
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is
 on the pending list.
 
     make typ     # the whole circuit through a 0.2 ms supply ramp, 200 cycles and the start cases
-    make test    # the measurement code's tests, then signoff run on signoff/turtle_tick.toml
+    make test    # the unit tests, the layout with its head check and extraction, then signoff run
+                 # on signoff/turtle_tick.toml and on signoff/core.toml
+    make layout  # build/layout/core.gds; make lvs and make pex check and extract it
     make corners # every block's shortest bench and a short whole-circuit run at the crossings,
                  # outside CI (about 15 minutes on 8 cores); writes docs/corners.md
     make simtime # simulated, CPU and wall time of each run of the last sign-off run
@@ -101,7 +125,8 @@ codes 0 and 15, which CI does not.
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a block: bias, rcnet, ota, core, vco, nov, and the top turtle_tick |
 | benches/ | ngspice decks, one a bench, the bench oscillator that locks the core alone (bench_clock.sp, set up by core_lock.sp), the crossings configuration (crossings.toml), and the measurement code that reads the decks' data and run folders (clockmeas.py, measure.py, runlogs.py, corners.py, simtime.py) |
-| signoff/ | the sign-off configuration, the locked limits (copied unchanged) and the pending list |
-| tests/ | tests of the measurement code; tests/faults holds the planted faults |
-| docs/ | review table (review.md), design failures (failures.md), solver options, trust and cost (simulation.md), crossings (corners.md, written by `make corners`) |
+| signoff/ | the sign-off configurations (turtle_tick.toml for the whole IP, core.toml for the drawn core), the locked limits (copied unchanged) and the pending list |
+| layout/ | core.py (the drawn core), reduce_pex.py (lumps small couplings of the extracted netlist), res_heads.drc (resistor-head contacts), png.py (the layout's picture) |
+| tests/ | tests of the measurement code and of reduce_pex.py (inputs in tests/cases); tests/faults holds the planted faults |
+| docs/ | review table (review.md), design failures (failures.md), solver options, trust and cost (simulation.md), crossings (corners.md, written by `make corners`), the layout's picture (core_layout.png, written by `make layout-png`) |
 | docs/design_review.rst | the design review of the plan |

@@ -221,3 +221,29 @@ unresolved edge reads negative instead of a false figure; at CI's options the ro
 At the ss crossings (82 kHz) and ff with res and cap high (73 kHz) the 0.7 ms mc run ended before
 bench-clock cycle 60, so its frequency read nothing. Fix: 0.9 ms, which holds 60 cycles down to
 70 kHz.
+
+## Drawn string added its own contact heads
+The layout draws each string segment as two columns joined at the far heads, so each segment
+carries four res_high_po heads where the schematic's one device had two. The kit's model adds
+each head's resistance (480 ohm at w = 0.35, from a two-resistor check: one l = 92.15 piece
+against two l = 45.358 halves, 92.65 against 92.18 kohm), so the drawn string would have run
+about 1.5 % high and the untrimmed frequency with it. Fix: the schematic gives each segment as
+its two halves, each l/2 - 0.483 um, so schematic and extraction carry the same heads and the
+same resistance. The preset's and the nulling resistor's columns also add heads (2 to 2.2 %);
+neither sets the frequency, and the schematic keeps them as one device each.
+
+## Extracted frequency 5.4 % low: met4 over the MIM plates
+The first extracted core ran osc at 94.2 kHz at tt against 99.6 on the schematic. Magic put
+220 fF from the sampled capacitor's top plate to vss (and 430 fF on each hold capacitor): it
+counts met4 over the plate as met4-to-met3 overlap at 84 aF/um2 (Magic's own 10 x 10 um MIM
+gives 9.5 fF between its plates beside the device), and the first layout covered each plate
+with met4 for its via3 array. Fix: the top plate is contacted through one row of via3 under a
+met4 strip along its edge toward the channel; cs then carries 52 fF in all, 19 fF of it to vss.
+
+## Missing resistor-head contact invisible to LVS
+A planted fault that leaves out the licon of one string head passed DRC and LVS. Magic's sky130
+extraction makes a res_high_po terminal from rpm and poly outside the body marker whether or not
+a contact is drawn there, so an uncontacted head still connects. Fix: layout/res_heads.drc
+(`make check-heads`, in `make test`) fails on any head without a licon; the planted fault is kept
+and is caught by that check, and a second planted fault (the join between two halves left out)
+is caught by LVS.

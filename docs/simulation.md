@@ -40,6 +40,25 @@ machine and 2.9 in the CI run (osc, run E); 1.5 is the aim (listed in signoff/pe
 The same options at ss_cold and ff_hot over 1.2 ms: 82.44 and 125.03 kHz, no divide error, 148
 and 250 CPU-seconds.
 
+## Extracted core
+
+Every bench simulates the drawn core from its extraction (signoff/turtle_tick.toml gives core a
+layout and `extracted = "build/layout/core_lumped.spice"`). Magic's netlist of the core holds
+3,528 capacitors, most of a few aF. ngspice evaluates every element at every iteration, so the
+whole circuit over 0.5 ms at tt took as many steps and iterations as the schematic (18,543
+against 18,478 time points) but 122 CPU-seconds against 76 (two runs at once, runs P). Moving
+each coupling under 1 fF whole to ground at both of its nets (layout/reduce_pex.py: 451
+couplings kept, 3,077 capacitors lumped into 364) took 72 CPU-seconds alone; the grounded
+couplings alone (all 3,528 kept as capacitors to ground) took as long as Magic's netlist, so the
+count of elements, not the couplings, costs the time. On the frequency: osc at tt, CI's
+options, with Cs still 50 x 50 um, read 97.973 kHz on Magic's netlist (1,239 CPU-seconds) and
+97.883 kHz on the lumped one (730 CPU-seconds), 0.09 % apart.
+
+Tolerance check on the extracted core (run F2): osc at tt on the lumped netlist with Cs at its
+drawn 49.57 x 49.57 um, CI's options (run F) against reltol 1.1e-4: 99.502 against 99.521 kHz
+(0.019 %), 0.4330 against 0.4333 uA, start-up 28 and 29 cycles, 0 and 0 divide errors; the phase
+gap's lower bound -18.5 ns against 21.8 ns (see the pending row phase_gap).
+
 ## Cost of each run (run E, the CI run)
 
 Written by benches/simtime.py (`make simtime`) from run E, the CI run of 26 December 2026
