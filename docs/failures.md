@@ -198,7 +198,7 @@ bias, the quasi-open-loop OTA and one parked load converge alone. Fix: the load 
 parked, so their tuning gates are the load; the AC figures are read at out = 0.9 V and again at
 0.65 V, which bracket the loop's own vctrl (0.68 to 0.87 V); 4 to 12 CPU-seconds a corner.
 
-## Ring missed a cycle at 1.62 V and 0 C (open)
+## Ring missed a cycle at 1.62 V and 0 C
 The crossings' short runs at ff and sf, 1.62 V and 0 C, settled in 64 and 61 cycles against 50:
 inside the lock the ring's output missed one cycle (one ring period of 8.85 us among 4.0 us ones
 at ff_162_0), and the loop took 30 cycles to recover. The same runs at reltol 1.1e-4 show no
@@ -206,7 +206,8 @@ missed cycle (35 and 29 cycles), and Gear at 3.3e-4 shows it, so the figure hing
 solver's step, as the old divider did. Suspected cause: the vco's restorer snaps through its
 own bypass devices (gated by ring), a regenerative edge that one accepted step can land
 wrongly. Removing the bypass removed the missed cycles at those two crossings (34 and 29
-cycles) but gave one at tt during the start-up, so no fix is in; listed in signoff/pending.
+cycles) but gave one at tt during the start-up. Cause and fix: see Ring stalled by its restorer's
+kick on the bias nodes.
 
 ## Phase gap read 0.09 ns in the whole circuit
 osc read a shortest gap of 0.09 ns at tt and an overlap of 0.10 ns at ss_cold, while nov alone
@@ -247,3 +248,27 @@ a contact is drawn there, so an uncontacted head still connects. Fix: layout/res
 (`make check-heads`, in `make test`) fails on any head without a licon; the planted fault is kept
 and is caught by that check, and a second planted fault (the join between two halves left out)
 is caught by LVS.
+
+## Line windows not settled at ss_cold
+On the extracted core (run F) line_shift read 0.62 % at ss_cold and 0 C, and the return to 1.8 V
+differed from the first 1.8 V figure by 0.36 %. The 10-cycle means showed every window still
+moving: a 0.36 V supply step kicks the frequency by up to 17 % there and the loop removes it
+with a time constant of about 60 us, so 0.43 ms a level left 0.1 to 0.4 %; the schematic's
+0.42 % (run C) had the same unsettled windows. Fix: 0.55 ms a level and the first window 0.8 ms
+after en (2.45 ms in all); ss_cold then read 0.05 % at both temperatures.
+
+## Ring stalled by its restorer's kick on the bias nodes
+With the line bench's longer windows, line_shift read 0.85 % at tt and 0 C (limit 0.5 %): inside
+the 1.62 V window the clock lost about 13 % for some ten cycles. The vco's probes (n4, vpt, vnt,
+ta, tb) showed the ring itself stopping for 15 us: at one of ring's falling edges the restorer's
+NMOS starver node tb, then floating, went to -0.37 V, and the starver (w = 3, l = 4, the largest
+gate on the node) pulled vnt from 0.51 V to 0 and vpt up to 1.5 V through its gate charge, so
+every stage's starver turned off until the diodes had recharged the bias nodes. The same runs
+at reltol 1.1e-4 (0.002 % at tt, 0 C) and the crossings' misses (see above) showed it hinges on
+where the snap falls against the solver's steps, but the coupling path is in the circuit: the
+restorer's starvers shared their gates with the ring's bias nodes. Weaker bypass devices
+(l = 1) still stalled at ff_hot and 0 C, and no bypass at all stalled at 1.98 V. Fix: the
+restorer's starvers take their gates through 1 Mohm of res_high_po from vpt and vnt (RC about
+0.1 us, a fiftieth of a ring period), so a kick moves only their own gates. Line shift then read
+0.19 % at most at tt and ff_hot, the crossings ff_162_0 and sf_162_0 settled in 35 and 30 cycles
+(64 and 61 before), and osc at tt was unchanged (99.50 kHz, 0.433 uA, 28 cycles).

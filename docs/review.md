@@ -31,3 +31,17 @@ is open is listed, with its reason, in signoff/pending.
 | RV5 bias start-up at ss_cold | bias bench (bias_startup), planted open start-up branch | 22.8, 29.5, 20.1 us at tt, ss_cold, ff_hot; bias_ok 31 to 34 us after run; fault caught at every corner (run C) |
 | RV6 line and tempco windows after settling | line steps 1.8, 1.62, 1.98, 1.8 V at 0.6, 1.03 and 1.46 ms; tempco locks 0.8 ms at each temperature | the loop settles within 2 % in 22 to 29 cycles (run C); line return to 1.8 V differs from the first 1.8 V figure by 0.06 % (tt, 0 C) at most 0.21 % (ff_hot, both temperatures), run C |
 | RV7 non-overlap | starved delays in nov; own row phase_gap on osc, a lower bound from the samples; novstart prints nov's own gap | nov alone 43.3, 58.5, 27.0 ns (run C, novstart); whole circuit at tt 21.7 ns in run D; at CI's options one solver step can hold both edges, so the bound is -17.7 ns (run C data); listed |
+
+## Drawn core
+
+Run F is `signoff run signoff/turtle_tick.toml` on the drawn core of 26 December 2026 (this
+machine, with other runs beside it); runs L are `signoff run signoff/core.toml` and `make lvs`
+on the same GDS.
+
+| item | covered by | result now |
+|---|---|---|
+| core drawn by one klayout.db script, common-centroid pair and branch sources, interdigitated string, labelled ports | layout/core.py (`make layout`); docs/core_layout.png | 245 devices, 257.6 x 152.3 um (0.0392 mm2, listed against the 0.03 mm2 budget); pair in A B B A B A A B fingers, branch sources R C C R, string units and trimmed segments alternating |
+| zero DRC errors, LVS match | signoff/core.toml: drc (KLayout's sky130A_mr.drc and Magic's full rules), lvs (Magic and netgen) | 0 markers, match (runs L) |
+| extraction, simulated in place of the schematic | `make pex`; layout key and extracted netlist in both configurations | Magic's netlist with couplings under 1 fF lumped; osc at tt 0.09 % from Magic's own netlist, 0.019 % from reltol 1.1e-4 (docs/simulation.md) |
+| one row on the core alone, three corners | core_freq_locked on corefreq (core locked to the bench clock, bias as fixtures) | 95.3, 78.8 and 118.3 kHz at tt, ss_cold, ff_hot (runs L, first cut of Cs); limit 70 to 150 kHz |
+| planted layout faults | tests/faults/layout_join_open.patch (lvs), layout_contact_open.patch (make check-heads) | both caught (runs L); the missing contact is invisible to LVS (listed as a tool row) |
