@@ -8,7 +8,10 @@ turtle-tick line: frequency at 1.8, 1.62, 1.98 and again 1.8 V inside one lock, 
 
 .include ../blocks/turtle_tick.sp
 
-vsup vdd 0 pwl(0 1.8 0.8m 1.8 0.81m 1.62 1.35m 1.62 1.36m 1.98 1.9m 1.98 1.91m 1.8)
+* the supply ramps from 0 in 5 us with en low, so the run starts from the unpowered circuit: a DC
+* solution at full supply can hold run high, bias_ok high and vctrl at the rail, a state that no
+* power-up reaches (seen at ss, 1.98 V, 0 C: 0.7 ms to slew back)
+vsup vdd 0 pwl(0 0 5u 1.8 0.8m 1.8 0.81m 1.62 1.35m 1.62 1.36m 1.98 1.9m 1.98 1.91m 1.8)
 xdut vdd 0 en t0 t1 t2 t3 clk turtle_tick
 rt0 t0 0 10k
 rt1 t1 0 10k

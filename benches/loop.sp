@@ -11,7 +11,10 @@ turtle-tick loop: frequency-loop gain and phase margin, loop broken at vctrl, tr
 .include ../blocks/vco.sp
 .include ../blocks/nov.sp
 
-vsup vdd 0 {vdd}
+* the supply ramps from 0 in 5 us with en low, so the run starts from the unpowered circuit: a DC
+* solution at full supply can hold run high, bias_ok high and vctrl at the rail, a state that no
+* power-up reaches (seen at ss, 1.98 V, 0 C: 0.7 ms to slew back)
+vsup vdd 0 pwl(0 0 5u {vdd})
 xbias vdd 0 run vbp vbn itc bias_ok bias
 xcore vdd 0 run vbp itc bias_ok phi1 phi1b phi2 phi2b t0 t1 t2 t3 vy core
 binj vx vy v = u(time - 0.45m) * 1.5m * (sin(6283.19 * (time - 0.45m) + 0.0000) + sin(12566.4 * (time - 0.45m) + 0.5236)

@@ -122,7 +122,8 @@ def line(folder):
     time = cm.column(data, "time")
     supply = cm.column(data, "vdd")
     clk = cm.column(data, "clk")
-    rise = cm.crossings(time, clk, 0.5 * float(np.min(supply)), True)
+    # half the lowest level: the supply itself ramps from 0 at the start
+    rise = cm.crossings(time, clk, 0.5 * min(LINE_LEVELS), True)
     frequencies = []
     for stop, level in zip(LINE_STEPS + (time[-1],), LINE_LEVELS):
         if abs(np.interp(stop - 20e-6, time, supply) - level) > 0.01:

@@ -43,13 +43,19 @@ cfwire fout 0 0.3p
 
 * device bypass lets the operating point settle falsely (vbp at 0.26 V, 6 mA from vddq)
 .option bypass=0
-.nodeset v(qout)=0.9 v(fout)=0.85 v(vbp)=0.74 v(vbn)=0.55
+* the reference's settled state: its hold-off (okd, okc) is timed, so a transient operating point
+* would leave bias_ok low and the ota preset (seen at ss, 1.62 V, 0 C); the run stops if it is
+.nodeset v(bias_ok)={vdd} v(xbias.okd)={vdd} v(xbias.okc)=0
 
-.save v(qout) v(fout) v(qinn) i(vqol)
+.save v(qout) v(fout) v(qinn) v(bias_ok) v(vdd) i(vqol)
 
 .control
 set num_threads=1
 op
+if v(bias_ok) < v(vdd)/2
+  echo "ota: operating point with bias_ok low"
+  quit 1
+end
 let idd_na = -i(vqol)*1e9
 print idd_na
 
@@ -64,7 +70,15 @@ let pm_deg = 180 + m_phase
 print gain_db ugf_hz pm_deg
 
 * slew between 10 and 50 % of each step, where the pair is fully switched
+* the transient's own operating point may start with bias_ok low (sf, 1.62 V, 0 C): the hold-off
+* then runs as at power-up and releases within 50 us; the first step at 0.1 ms must find it high
 tran 1u 1m 0 1u
+meas tran m_ok find v(bias_ok) at=90u
+meas tran m_vdd find v(vdd) at=90u
+if m_ok < m_vdd/2
+  echo "ota: bias_ok still low at the follower's first step"
+  quit 1
+end
 meas tran m_r1 when v(fout)=0.87 rise=1
 meas tran m_r2 when v(fout)=0.95 rise=1
 meas tran m_f1 when v(fout)=1.03 fall=1
@@ -77,6 +91,10 @@ print sr_pos_vpms sr_neg_vpms
 * (ff_hot) (vcotune and loop benches), so the two readings bracket it
 alter vqshift dc = 0.45
 op
+if v(bias_ok) < v(vdd)/2
+  echo "ota: operating point with bias_ok low"
+  quit 1
+end
 ac dec 20 1m 1meg
 let ph_lo = cph(v(qout))*180/pi
 meas ac m_gain_lo find vdb(qout) at=1m

@@ -4,7 +4,10 @@ turtle-tick short: the whole circuit from en for 0.7 ms at trim code 8, for the 
 
 .include ../blocks/turtle_tick.sp
 
-vsup vdd 0 {vdd}
+* the supply ramps from 0 in 5 us with en low, so the run starts from the unpowered circuit: a DC
+* solution at full supply can hold run high, bias_ok high and vctrl at the rail, a state that no
+* power-up reaches (seen at ss, 1.98 V, 0 C: 0.7 ms to slew back)
+vsup vdd 0 pwl(0 0 5u {vdd})
 xdut vdd 0 en t0 t1 t2 t3 clk turtle_tick
 rt0 t0 0 10k
 rt1 t1 0 10k

@@ -30,14 +30,18 @@ xsc s run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=
 cwm m vss 10f
 cws s vss 10f
 
-* en latch, open only while clk and ring are both low: en then never
-* meets the divider's clock edge, and a stopped clock (cleared, ring parked low)
-* always passes en
+* run: en low clears it only while clk and ring are both low, so a disable never cuts a clock
+* pulse; en high sets it at once, since run is low only in the stopped state (cleared, ring
+* parked low), where no edge can be cut. Only at power-up with en already high may the divider
+* come up with q high and give one partial clk pulse before ring's first edge, while the logic
+* is still reset (bias_ok comes some 30 us later). While en is high the pair is no latch: run
+* is held by en through xl3, so no kick and no solver step can flip it (a cross-coupled hold
+* did flip, in one 13 ns step with neither input moving, at ss, 1.62 V, 0 C, and stopped the
+* ring)
 xg vdd vss q ck open nov_nor2
 xeni vdd vss en enb nov_inv
-xl1 vdd vss en open la nov_nand2
 xl2 vdd vss enb open lb nov_nand2
-xl3 vdd vss la runb run nov_nand2
+xl3 vdd vss enb runb run nov_nand2
 xl4 vdd vss lb run runb nov_nand2
 
 * non-overlap: a phase rises only after the other phase has fallen and a starved delay

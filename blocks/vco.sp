@@ -31,17 +31,12 @@ xk4 n4 runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xk5 n5 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * restorer: starved inverter at 3x stage current,
 * its starvers bypassed by ring once ring has turned, so node a snaps
-* its starvers' gates reach vpt and vnt through 1 Mohm: when ring's edge kicks ta or tb past a
-* rail, the large starver's gate charge would otherwise pull the ring's own bias nodes and
-* stall the ring for 15 us (seen at 1.62 V, 0 C); the RC of 0.1 us leaves the snap alone
-xrgp vpt vptr vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xrgn vnt vntr vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xrsp ta vptr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsp ta vpt vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrbp ta ring vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrap a n4 ta vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xran a n4 tb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrbn tb ring vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrsn tb vntr vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsn tb vnt vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * output, low while parked
 xop ring a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xon ring a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

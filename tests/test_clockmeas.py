@@ -207,7 +207,8 @@ def test_frequency_before_takes_the_cycles_before_the_step_only():
 
 
 def write_line(path, rates, stop=2.45e-3):
-    """line.dat with the supply at 1.8, 1.62, 1.98 and 1.8 V and the clock at the given rates."""
+    """line.dat with the supply ramping from 0 to 1.8 V in 5 us as in the bench, then at 1.8, 1.62,
+    1.98 and 1.8 V, and the clock at the given rates."""
     import measure
 
     steps = measure.LINE_STEPS
@@ -216,7 +217,7 @@ def write_line(path, rates, stop=2.45e-3):
     while edges[-1] < stop:
         segment = sum(edges[-1] >= s for s in steps)
         edges.append(edges[-1] + 1.0 / rates[segment])
-    rows = []
+    rows = [f" {0.0:.12e} 0.0 0.0", f" {2.5e-6:.12e} 0.9 0.0", f" {5e-6:.12e} 1.8 0.0"]
     for e in edges:
         for t, v in ((e - 1e-9, 0.0), (e + 1e-9, 1.8), (e + 4e-6, 1.8), (e + 4.002e-6, 0.0)):
             if t <= stop:

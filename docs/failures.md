@@ -203,11 +203,12 @@ The crossings' short runs at ff and sf, 1.62 V and 0 C, settled in 64 and 61 cyc
 inside the lock the ring's output missed one cycle (one ring period of 8.85 us among 4.0 us ones
 at ff_162_0), and the loop took 30 cycles to recover. The same runs at reltol 1.1e-4 show no
 missed cycle (35 and 29 cycles), and Gear at 3.3e-4 shows it, so the figure hinges on the
-solver's step, as the old divider did. Suspected cause: the vco's restorer snaps through its
+solver's step, as the old divider did. First suspect: the vco's restorer snaps through its
 own bypass devices (gated by ring), a regenerative edge that one accepted step can land
 wrongly. Removing the bypass removed the missed cycles at those two crossings (34 and 29
-cycles) but gave one at tt during the start-up. Cause and fix: see Ring stalled by its restorer's
-kick on the bias nodes.
+cycles) but gave one at tt during the start-up. Those two runs were not probed for run; with
+the run latch mended (see Run latch flipped inside one solver step) they settle in 37 and 29
+cycles with no divide error.
 
 ## Phase gap read 0.09 ns in the whole circuit
 osc read a shortest gap of 0.09 ns at tt and an overlap of 0.10 ns at ss_cold, while nov alone
@@ -257,18 +258,45 @@ with a time constant of about 60 us, so 0.43 ms a level left 0.1 to 0.4 %; the s
 0.42 % (run C) had the same unsettled windows. Fix: 0.55 ms a level and the first window 0.8 ms
 after en (2.45 ms in all); ss_cold then read 0.05 % at both temperatures.
 
-## Ring stalled by its restorer's kick on the bias nodes
+## Run latch flipped inside one solver step
 With the line bench's longer windows, line_shift read 0.85 % at tt and 0 C (limit 0.5 %): inside
-the 1.62 V window the clock lost about 13 % for some ten cycles. The vco's probes (n4, vpt, vnt,
-ta, tb) showed the ring itself stopping for 15 us: at one of ring's falling edges the restorer's
-NMOS starver node tb, then floating, went to -0.37 V, and the starver (w = 3, l = 4, the largest
-gate on the node) pulled vnt from 0.51 V to 0 and vpt up to 1.5 V through its gate charge, so
-every stage's starver turned off until the diodes had recharged the bias nodes. The same runs
-at reltol 1.1e-4 (0.002 % at tt, 0 C) and the crossings' misses (see above) showed it hinges on
-where the snap falls against the solver's steps, but the coupling path is in the circuit: the
-restorer's starvers shared their gates with the ring's bias nodes. Weaker bypass devices
-(l = 1) still stalled at ff_hot and 0 C, and no bypass at all stalled at 1.98 V. Fix: the
-restorer's starvers take their gates through 1 Mohm of res_high_po from vpt and vnt (RC about
-0.1 us, a fiftieth of a ring period), so a kick moves only their own gates. Line shift then read
-0.19 % at most at tt and ff_hot, the crossings ff_162_0 and sf_162_0 settled in 35 and 30 cycles
-(64 and 61 before), and osc at tt was unchanged (99.50 kHz, 0.433 uA, 28 cycles).
+the 1.62 V window the ring stopped for about 15 us. The vco's probes showed vnt falling from
+0.51 V to 0 and vpt rising in one step, and the restorer's NMOS starver node going to -0.37 V;
+the first reading was that the restorer's large starver had pulled the bias nodes through its
+gate charge, and its gates were taken through 1 Mohm of res_high_po. That moved the solver's
+steps and the stall with them, to ss with res and cap low at 1.62 V and 0 C (two missed cycles).
+Probing every node there showed the real cause: nov's run fell from 1.62 to 0.7 V in one
+accepted 13 ns step with en high and neither latch input moving, and run low powers the vco
+down (its power-down device empties vnt), clears bias_ok and presets the OTA; the reference
+then restarted and the lock returned after some 11 us. The same probe on the line bench of the
+earlier design (tt, 0 C) showed run falling at the stall too. Cause: run was held by a
+cross-coupled NAND pair whenever the en latch was closed, and a regenerative pair whose time
+constant (about 0.1 ns) is far below the solver's step has two solutions of the step's
+equations; nothing in the circuit kicked it. Fix: en high sets run through xl3 directly (run is
+low only in the stopped state, where there is no clock edge to cut), so while en is high run is
+a plain gate output, not a stored state; en low still clears run only while clk and ring are
+both low. With the new latch and the resistors still in, ss_rclow_162_0 settled in 33 cycles
+with no divide error and osc at tt read 99.47 kHz, its shortest clock pulse on disable 4.79 us,
+the clock stopped low. The resistors were then removed again; without them ff_162_0 and
+sf_162_0 settled in 37 and 29 cycles and line at tt read 0.10 and 0.11 % at 0 and 70 C.
+docs/corners.md and the CI run hold the final design's figures.
+
+## OTA bench's operating point false at ss, 1.62 V, 0 C
+`make corners` read the OTA's unity-gain frequency at ss_162_0 as 1176 Hz, against 2.6 to 3.2 kHz
+at every other crossing. The operating point had bias_ok low: the reference's hold-off (okd,
+okc) is timed, so a DC solution may put it either side, and with bias_ok low the OTA sits
+preset. The nodeset that was meant to help (vbp at 0.74 V, the outputs at 0.9 V) was stale and
+pushed the solver there. Fix: the bench sets the reference's settled state as its only nodeset
+and stops with an error if bias_ok is low after an operating point. The follower's transient
+solves its own operating point, which at sf_162_0 still starts with bias_ok low; the hold-off
+then runs as at power-up and releases within 50 us, so the bench checks bias_ok at 90 us, before
+the first step. ss_162_0 then read 2621 Hz and 94.3 deg.
+
+## Whole-circuit benches started from a DC state no power-up reaches
+The short bench at ss, 1.98 V, 0 C read 298 kHz and took 206 cycles to settle. Its t = 0
+operating point, solved at full supply, had the non-overlap latch's run and clk high, bias_ok
+high and the OTA railed, vctrl at 1.98 V; the loop needed 0.7 ms to slew back. No power-up
+passes through that state, and the operating point the solver finds depends on its settings
+(signoff's spice settings found it, plain ngspice did not). Fix: short, loop, line and tempco
+ramp the supply from 0 in 5 us, with en still rising at 10 us, so every run starts from the one
+state all nodes at 0 V. ss_198_0 then read 82.56 kHz, settled in 15 cycles, with no divide error.
