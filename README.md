@@ -25,43 +25,44 @@ non-overlapping phases that switch Cs.
 
 ## Results
 
-Figures from the schematic (transistors with junction areas and estimated wire loads) at
-trim code 8. Run C is the sign-off run of 25 December 2026 (`signoff run
-signoff/turtle_tick.toml` in a clean clone, the options of signoff/turtle_tick.toml: trapezoidal,
-reltol = 3.3e-4, chgtol = 1e-16, abstol = 1e-14); runs B are single benches of the same design
-(`signoff sim signoff/turtle_tick.toml BENCH --corner CORNER`), made where a bench changed after
-run C; run D is the osc bench at tt with reltol three times tighter (1.1e-4); run E, the CI run of
-26 December 2026 (`.ci/run` in a clean clone, 936 s on 8 cores), gave run C's figures and the ota
-runs B's again. The sign-off's own
-table is written to build/signoff/turtle_tick/spec/table.md by `make test`. No figure here is from
-a model or an extracted layout. The crossings (every process at both supply and temperature
-ends) are in docs/corners.md, the simulation cost and the solver study in docs/simulation.md.
+Figures of the whole circuit with the core as drawn and extracted (Magic's netlist, couplings
+under 1 fF lumped to ground) and the other blocks as schematics (transistors with junction areas
+and estimated wire loads), at trim code 8. Run G is the CI run of 26 December 2026 (`.ci/run` in
+a clean clone with an empty HOME: `signoff run signoff/turtle_tick.toml` with the options of
+signoff/turtle_tick.toml, trapezoidal, reltol = 3.3e-4, chgtol = 1e-16, abstol = 1e-14; 2269 s on
+8 cores). Run H is the osc bench of the same design at tt with reltol three times tighter
+(1.1e-4). The sign-off's own table is written to build/signoff/turtle_tick/spec/table.md by
+`make test`; the schematic core's figures (run C) are in docs/review.md. No figure here is from a
+model. The crossings (every process at both supply and temperature ends) are in docs/corners.md,
+the simulation cost and the solver study in docs/simulation.md.
 
 | figure | tt, 1.8 V, 27 C | ss_cold, 1.62 V, 0 C | ff_hot, 1.98 V, 70 C | limit | run |
 |---|---|---|---|---|---|
-| frequency | 99.60 kHz (99.61 in run D) | 82.44 kHz | 124.80 kHz | 98 to 102 kHz at tt; 70 to 150 kHz | C, osc |
-| supply current, locked | 0.430 uA (0.432 in run D) | 0.329 uA | 0.639 uA | 1.0 uA at tt (0.5 uA stretch) | C, osc |
-| start-up, worst of supply ramp and re-enable | 28 cycles | 29 cycles | 22 cycles | 50 cycles | C, osc |
-| divide errors (clk periods not holding two ring periods) | 0 | 0 | 0 | 0 | C, osc |
-| phase gap, lower bound from the samples | -17.7 ns (21.7 ns in run D; open) | -31.0 ns (open) | -14.5 ns (open) | at least 10 ns | E, osc; D |
-| phase gap, nov alone | 43.3 ns | 58.5 ns | 27.0 ns | | C, novstart |
-| phi1 duty | 49.66 % | 49.66 % | 49.87 % | | C, osc |
-| clk_out's shortest pulse | 4.79 us | 5.72 us | 3.90 us | | C, osc |
-| loop phase margin, code 8 | 80.8 deg (f/50) | 73.7 deg (f/47) | 73.0 deg (f/60) | 50 deg | C, loop |
-| OTA gain, UGF, phase margin, out at 0.9 V | 85.7 dB, 3.33 kHz, 93.8 deg | 85.6 dB, 2.62 kHz, 94.3 deg | 85.9 dB, 4.47 kHz, 93.2 deg | 55 deg | B, ota |
-| the same, out at 0.65 V | 85.3 dB, 3.33 kHz, 93.8 deg | 85.2 dB, 2.62 kHz, 94.3 deg | 85.7 dB, 4.47 kHz, 93.2 deg | | B, ota |
-| OTA slew, rising and falling | 1.74, 1.64 V/ms | 1.43, 1.25 V/ms | 2.43, 2.25 V/ms | | B, ota |
-| reference settling (run and supply ramp) | 22.8 us | 29.5 us | 20.1 us | 50 us | C, bias |
-| line shift, 1.62 to 1.98 V, at 0 C | 0.132 % | 0.420 % | 0.264 % | 0.5 % | C, line |
-| line shift, 1.62 to 1.98 V, at 70 C | 0.223 % | 0.084 % | 0.248 % | 0.5 % | C, line |
-| temperature shift, 0 to 70 C | 0.43 % | 1.06 % | 0.94 % | 3 % | C, tempco |
-| frequency error sigma before trim, 30 samples | 0.626 % (mean +0.18 %) | | | 1.5 % | C, mc |
-| best trim code's error, smallest step | 0.26 %, 3.54 % | 0.55 %, 3.54 % | 1.26 %, 3.60 % | 2 %, above 0 | C, trim |
-| first clk edge, nov forced to clk = 1, run = 0 | 1.01 us | 1.01 us | 1.01 us | 10 us | C, novstart |
+| frequency | 99.49 kHz | 82.47 kHz | 124.54 kHz | 98 to 102 kHz at tt; 70 to 150 kHz | G, osc |
+| supply current, locked | 0.432 uA | 0.330 uA | 0.640 uA | 1.0 uA at tt (0.5 uA stretch) | G, osc |
+| start-up, worst of supply ramp and re-enable | 28 cycles | 32 cycles | 12 cycles | 50 cycles | G, osc |
+| divide errors (clk periods not holding two ring periods) | 0 | 0 | 0 | 0 | G, osc |
+| phase gap, lower bound from the samples | -13.1 ns (open) | -27.3 ns (open) | -17.2 ns (open) | at least 10 ns | G, osc |
+| phase gap, nov alone | 44.5 ns | 62.6 ns | 30.3 ns | | G, novstart |
+| phi1 duty | 49.82 % | 49.78 % | 49.97 % | | G, osc |
+| clk_out's shortest pulse on disable | 4.80 us | 5.72 us | 3.91 us | | G, osc |
+| loop phase margin, code 8 | 79.9 deg (f/50) | 77.0 deg (f/46) | 92.6 deg (f/70) | 50 deg | G, loop |
+| OTA gain, UGF, phase margin, out at 0.9 V | 85.7 dB, 3.33 kHz, 93.8 deg | 85.6 dB, 2.62 kHz, 94.3 deg | 85.9 dB, 4.47 kHz, 93.2 deg | 55 deg | G, ota |
+| the same, out at 0.65 V | 85.3 dB, 3.33 kHz, 93.8 deg | 85.2 dB, 2.62 kHz, 94.3 deg | 85.7 dB, 4.47 kHz, 93.2 deg | | G, ota |
+| OTA slew, rising and falling | 1.74, 1.64 V/ms | 1.32, 1.25 V/ms | 2.43, 2.25 V/ms | | G, ota |
+| reference settling (run and supply ramp) | 22.8 us | 29.5 us | 20.1 us | 50 us | G, bias |
+| line shift, 1.62 to 1.98 V, at 0 C | 0.099 % | 0.224 % | 0.063 % | 0.5 % | G, line |
+| line shift, 1.62 to 1.98 V, at 70 C | 0.112 % | 0.118 % | 0.092 % | 0.5 % | G, line |
+| temperature shift, 0 to 70 C | 0.50 % | 1.15 % | 0.93 % | 3 % | G, tempco |
+| frequency error sigma before trim, 30 samples | 0.791 % (mean +0.35 %) | | | 1.5 % | G, mc |
+| best trim code's error, smallest step | 0.22 %, 3.58 % | 0.35 %, 3.62 % | 0.89 %, 3.61 % | 2 %, above 0 | G, trim |
+| first clk edge, nov forced to clk = 1, run = 0, en already high | 6.01 us | 6.01 us | 6.01 us | 10 us | G, novstart |
+| first clk edge, the same, en rising | 1.01 us | 1.01 us | 1.01 us | 10 us | G, novstart |
 
 The mc and trim benches lock the core (rcnet and OTA, with bias) to a bench oscillator that
 follows vctrl with the vco's gain, because the locked frequency is set by the core alone; it reads
-about 0.7 % above the whole circuit, whose phases differ in gap and edges. The whole circuit's
+about 0.9 % above the whole circuit in run G (mean of 30 samples 100.35 kHz against 99.49 kHz),
+whose phases differ in gap and edges. The whole circuit's
 frequency carries about +-0.05 % from the solver (docs/simulation.md). The phase gap cannot be
 resolved in the whole circuit at CI's options, where one solver step can hold a phase's fall and
 the other's rise; it is listed in signoff/pending with the figures above.
@@ -95,7 +96,7 @@ LVS). docs/core_layout.png is written by `make layout-png` (layout/png.py).
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| en | input | enable; taken while clk is low, so the clock always stops low |
+| en | input | enable: high starts the stopped clock at once; low is taken only while clk is low, so the clock always stops low |
 | t0 .. t3 | input | static trim code, t3 the MSB; a higher code gives a higher frequency |
 | clk_out | output | 100 kHz clock, 50 % duty |
 
@@ -112,7 +113,7 @@ on the pending list.
                  # on signoff/turtle_tick.toml and on signoff/core.toml
     make layout  # build/layout/core.gds; make lvs and make pex check and extract it
     make corners # every block's shortest bench and a short whole-circuit run at the crossings,
-                 # outside CI (about 15 minutes on 8 cores); writes docs/corners.md
+                 # outside CI (about 30 minutes on 8 cores); writes docs/corners.md
     make simtime # simulated, CPU and wall time of each run of the last sign-off run
 
 `make ota`, `make loop`, `make mc` and the other bench names run one bench at tt

@@ -59,74 +59,83 @@ drawn 49.57 x 49.57 um, CI's options (run F) against reltol 1.1e-4: 99.502 again
 (0.019 %), 0.4330 against 0.4333 uA, start-up 28 and 29 cycles, 0 and 0 divide errors; the phase
 gap's lower bound -18.5 ns against 21.8 ns (see the pending row phase_gap).
 
-## Cost of each run (run E, the CI run)
+## Cost of each run (run G, the CI run)
 
-Written by benches/simtime.py (`make simtime`) from run E, the CI run of 26 December 2026
-(`.ci/run` in a clean clone with an empty HOME, on this machine's 8 cores with nothing else
-running; its wall time was 936 s, of which 919 s were the specification's checks): simulated
-time from each deck's tran lines, CPU time from ngspice's analysis time, wall time from the run
-folder. coretemp, restc and vcotune carry no row and do not run in CI. Run C, the sign-off run
-before the ota bench was mended, took 209.6 CPU-minutes and 2317 s for the same checks with
-other runs beside it.
+Written by benches/simtime.py (`make simtime`) from run G, the CI run of 26 December 2026 on the
+extracted core (`.ci/run` in a clean clone with an empty HOME, on this machine's 8 cores; one
+more ngspice run, the tolerance check below at low priority, ran beside it): simulated time
+from each deck's tran lines, CPU time from ngspice's analysis time, wall time from the run
+folder. Its wall time was 2269 s, of which 2204 s were the specification's checks. coretemp,
+restc and vcotune carry no row and do not run in CI.
+
+Against run E (the CI run of the schematic core, 936 s, nothing else running) every bench took
+longer, the ones without the core too (novstart 0.51 against 0.39 CPU-minutes at tt, bias 0.34
+against 0.22), and osc at tt took 20.6 against 8.7 CPU-minutes. How much of that is the
+extracted core and how much this run's load was not separated: osc at tt on the lumped netlist
+took 12.2 CPU-minutes in an earlier run on a loaded machine (see Extracted core). The whole circuit
+cost 6.9 CPU-minutes a simulated ms at tt here (osc), against the aim of 1.5 (listed in
+signoff/pending). The line bench is the longest run (2.45 ms simulated, up to 21.8 minutes at
+ff_hot), above the architecture's budget of 2 ms, since its windows must start after the loop
+has settled (Design failures, Line windows not settled at ss_cold).
 
 | bench | corner | simulated ms | CPU min | wall min | CPU min a simulated ms |
 |---|---|---|---|---|---|
-| bias | ff_hot | 1.2 | 0.20 | 0.21 | 0.17 |
-| bias | ss_cold | 1.2 | 0.19 | 0.20 | 0.16 |
-| bias | tt | 1.2 | 0.22 | 0.24 | 0.19 |
-| line | ff_hot_temp_0 | 1.9 | 6.93 | 6.96 | 3.65 |
-| line | ff_hot_temp_70 | 1.9 | 7.62 | 7.64 | 4.01 |
-| line | ss_cold_temp_0 | 1.9 | 4.22 | 4.25 | 2.22 |
-| line | ss_cold_temp_70 | 1.9 | 4.78 | 4.81 | 2.51 |
-| line | tt_temp_0 | 1.9 | 6.31 | 6.35 | 3.32 |
-| line | tt_temp_70 | 1.9 | 6.29 | 6.33 | 3.31 |
-| loop | ff_hot | 1.6 | 5.32 | 5.34 | 3.32 |
-| loop | ss_cold | 1.6 | 3.43 | 3.46 | 2.15 |
-| loop | tt | 1.6 | 4.82 | 4.85 | 3.01 |
-| mc | tt_sample_1 | 0.9 | 0.29 | 0.30 | 0.32 |
-| mc | tt_sample_10 | 0.9 | 0.32 | 0.33 | 0.35 |
-| mc | tt_sample_11 | 0.9 | 0.28 | 0.29 | 0.31 |
-| mc | tt_sample_12 | 0.9 | 0.29 | 0.30 | 0.32 |
-| mc | tt_sample_13 | 0.9 | 0.28 | 0.29 | 0.31 |
-| mc | tt_sample_14 | 0.9 | 0.28 | 0.30 | 0.31 |
-| mc | tt_sample_15 | 0.9 | 0.35 | 0.36 | 0.39 |
-| mc | tt_sample_16 | 0.9 | 0.29 | 0.30 | 0.32 |
-| mc | tt_sample_17 | 0.9 | 0.29 | 0.30 | 0.32 |
-| mc | tt_sample_18 | 0.9 | 0.29 | 0.30 | 0.32 |
-| mc | tt_sample_19 | 0.9 | 0.30 | 0.32 | 0.34 |
-| mc | tt_sample_2 | 0.9 | 0.30 | 0.31 | 0.33 |
-| mc | tt_sample_20 | 0.9 | 0.29 | 0.30 | 0.32 |
-| mc | tt_sample_21 | 0.9 | 0.28 | 0.29 | 0.31 |
-| mc | tt_sample_22 | 0.9 | 0.28 | 0.30 | 0.31 |
-| mc | tt_sample_23 | 0.9 | 0.32 | 0.33 | 0.35 |
-| mc | tt_sample_24 | 0.9 | 0.30 | 0.32 | 0.34 |
-| mc | tt_sample_25 | 0.9 | 0.27 | 0.28 | 0.29 |
-| mc | tt_sample_26 | 0.9 | 0.27 | 0.28 | 0.30 |
-| mc | tt_sample_27 | 0.9 | 0.30 | 0.32 | 0.34 |
-| mc | tt_sample_28 | 0.9 | 0.28 | 0.30 | 0.31 |
-| mc | tt_sample_29 | 0.9 | 0.28 | 0.29 | 0.31 |
-| mc | tt_sample_3 | 0.9 | 0.32 | 0.33 | 0.35 |
-| mc | tt_sample_30 | 0.9 | 0.29 | 0.31 | 0.33 |
-| mc | tt_sample_4 | 0.9 | 0.29 | 0.30 | 0.32 |
-| mc | tt_sample_5 | 0.9 | 0.27 | 0.28 | 0.30 |
-| mc | tt_sample_6 | 0.9 | 0.30 | 0.31 | 0.33 |
-| mc | tt_sample_7 | 0.9 | 0.30 | 0.32 | 0.33 |
-| mc | tt_sample_8 | 0.9 | 0.30 | 0.32 | 0.33 |
-| mc | tt_sample_9 | 0.9 | 0.30 | 0.31 | 0.33 |
-| novstart | ff_hot | 0.1 | 0.38 | 0.39 | 3.79 |
-| novstart | ss_cold | 0.1 | 0.35 | 0.36 | 3.50 |
-| novstart | tt | 0.1 | 0.39 | 0.40 | 3.91 |
-| osc | ff_hot | 3 | 10.82 | 10.85 | 3.61 |
-| osc | ss_cold | 3 | 7.25 | 7.28 | 2.42 |
-| osc | tt | 3 | 8.70 | 8.73 | 2.90 |
-| ota | ff_hot | 1 | 0.11 | 0.12 | 0.11 |
-| ota | ss_cold | 1 | 0.20 | 0.21 | 0.20 |
-| ota | tt | 1 | 0.06 | 0.08 | 0.06 |
-| tempco | ff_hot | 2.4 | 8.59 | 8.62 | 3.58 |
-| tempco | ss_cold | 2.4 | 5.71 | 5.73 | 2.38 |
-| tempco | tt | 2.4 | 6.70 | 6.72 | 2.79 |
-| trim | ff_hot | 5.65 | 2.11 | 2.12 | 0.37 |
-| trim | ss_cold | 5.65 | 1.56 | 1.58 | 0.28 |
-| trim | tt | 5.65 | 1.78 | 1.80 | 0.32 |
+| bias | ff_hot | 1.2 | 0.25 | 0.27 | 0.21 |
+| bias | ss_cold | 1.2 | 0.23 | 0.25 | 0.19 |
+| bias | tt | 1.2 | 0.34 | 0.35 | 0.28 |
+| line | ff_hot_temp_0 | 2.45 | 21.70 | 21.75 | 8.86 |
+| line | ff_hot_temp_70 | 2.45 | 20.01 | 20.04 | 8.17 |
+| line | ss_cold_temp_0 | 2.45 | 13.60 | 13.65 | 5.55 |
+| line | ss_cold_temp_70 | 2.45 | 13.73 | 13.77 | 5.60 |
+| line | tt_temp_0 | 2.45 | 18.59 | 18.64 | 7.59 |
+| line | tt_temp_70 | 2.45 | 17.65 | 17.69 | 7.21 |
+| loop | ff_hot | 1.6 | 11.53 | 11.56 | 7.21 |
+| loop | ss_cold | 1.6 | 6.78 | 6.80 | 4.24 |
+| loop | tt | 1.6 | 10.97 | 11.00 | 6.86 |
+| mc | tt_sample_1 | 0.9 | 0.65 | 0.67 | 0.73 |
+| mc | tt_sample_10 | 0.9 | 0.71 | 0.73 | 0.78 |
+| mc | tt_sample_11 | 0.9 | 0.78 | 0.80 | 0.86 |
+| mc | tt_sample_12 | 0.9 | 0.62 | 0.64 | 0.69 |
+| mc | tt_sample_13 | 0.9 | 0.93 | 0.95 | 1.03 |
+| mc | tt_sample_14 | 0.9 | 0.86 | 0.88 | 0.95 |
+| mc | tt_sample_15 | 0.9 | 0.84 | 0.86 | 0.93 |
+| mc | tt_sample_16 | 0.9 | 0.77 | 0.80 | 0.86 |
+| mc | tt_sample_17 | 0.9 | 0.77 | 0.79 | 0.85 |
+| mc | tt_sample_18 | 0.9 | 0.71 | 0.73 | 0.79 |
+| mc | tt_sample_19 | 0.9 | 0.70 | 0.72 | 0.77 |
+| mc | tt_sample_2 | 0.9 | 0.65 | 0.67 | 0.72 |
+| mc | tt_sample_20 | 0.9 | 0.77 | 0.79 | 0.85 |
+| mc | tt_sample_21 | 0.9 | 0.67 | 0.69 | 0.74 |
+| mc | tt_sample_22 | 0.9 | 0.62 | 0.65 | 0.69 |
+| mc | tt_sample_23 | 0.9 | 0.68 | 0.70 | 0.76 |
+| mc | tt_sample_24 | 0.9 | 0.87 | 0.89 | 0.97 |
+| mc | tt_sample_25 | 0.9 | 0.77 | 0.79 | 0.86 |
+| mc | tt_sample_26 | 0.9 | 0.67 | 0.69 | 0.74 |
+| mc | tt_sample_27 | 0.9 | 0.68 | 0.71 | 0.75 |
+| mc | tt_sample_28 | 0.9 | 0.72 | 0.74 | 0.80 |
+| mc | tt_sample_29 | 0.9 | 0.74 | 0.76 | 0.82 |
+| mc | tt_sample_3 | 0.9 | 0.55 | 0.57 | 0.61 |
+| mc | tt_sample_30 | 0.9 | 0.64 | 0.66 | 0.71 |
+| mc | tt_sample_4 | 0.9 | 0.53 | 0.55 | 0.59 |
+| mc | tt_sample_5 | 0.9 | 0.70 | 0.72 | 0.78 |
+| mc | tt_sample_6 | 0.9 | 0.63 | 0.65 | 0.70 |
+| mc | tt_sample_7 | 0.9 | 0.74 | 0.76 | 0.82 |
+| mc | tt_sample_8 | 0.9 | 0.66 | 0.68 | 0.74 |
+| mc | tt_sample_9 | 0.9 | 0.64 | 0.65 | 0.71 |
+| novstart | ff_hot | 0.1 | 0.49 | 0.50 | 4.85 |
+| novstart | ss_cold | 0.1 | 0.48 | 0.49 | 4.81 |
+| novstart | tt | 0.1 | 0.51 | 0.53 | 5.13 |
+| osc | ff_hot | 3 | 23.69 | 23.74 | 7.90 |
+| osc | ss_cold | 3 | 16.33 | 16.38 | 5.44 |
+| osc | tt | 3 | 20.62 | 20.67 | 6.87 |
+| ota | ff_hot | 1 | 0.15 | 0.16 | 0.15 |
+| ota | ss_cold | 1 | 0.14 | 0.15 | 0.14 |
+| ota | tt | 1 | 0.11 | 0.13 | 0.11 |
+| tempco | ff_hot | 2.4 | 17.52 | 17.55 | 7.30 |
+| tempco | ss_cold | 2.4 | 10.49 | 10.52 | 4.37 |
+| tempco | tt | 2.4 | 13.91 | 13.94 | 5.80 |
+| trim | ff_hot | 5.65 | 4.83 | 4.85 | 0.86 |
+| trim | ss_cold | 5.65 | 3.32 | 3.34 | 0.59 |
+| trim | tt | 5.65 | 4.24 | 4.26 | 0.75 |
 
-57 runs, 113.8 CPU-minutes of analysis in all
+57 runs, 273.5 CPU-minutes of analysis in all
