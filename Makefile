@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CROSSINGS := ss_162_0,ss_162_70,ss_198_0,ss_198_70,ff_162_0,ff_162_70,ff_198_0,ff_198_70,sf_162_0,sf_162_70,sf_198_0,sf_198_70,fs_162_0,fs_162_70,fs_198_0,fs_198_70,ff_rchigh_198_70,ss_rclow_162_0
 JOBS ?= 6
 
-.PHONY: typ corners mc ota loop loop-codes bias line tempco trim test unit simtime layout lvs pex check-heads layout-png
+.PHONY: typ corners mc ota loop loop-codes bias line tempco trim test unit logic flow simtime layout lvs pex check-heads layout-png
 
 # the drawn core: GDS from layout/core.py, DRC and LVS (KLayout and Magic, through signoff),
 # and the extracted netlist that every bench then simulates in place of core's schematic
@@ -62,6 +62,14 @@ ota loop bias line tempco trim: pex
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# tick_ctrl in Icarus: the self-checking bench around the model and the reset test
+logic:
+	bash benches/logic.sh
+
+# tick_ctrl through the stock OpenROAD flow into build/flow, timed at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 test: unit check-heads pex
 	$(SIGNOFF) run $(CONFIG)

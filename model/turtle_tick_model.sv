@@ -1,0 +1,85 @@
+// turtle_tick_model: real-number model of the turtle-tick clock for chip simulations.
+//
+//   f = f_corner * r(code) * (1 + kv*(vdd - 1.8)) * (1 + a1*(T - 27) + a2*(T - 27)^2)
+//   r(code) = 1 + s1*(code - 8) + s2*(code - 8)^2
+//
+// en high starts the clock at once from the stopped state: run rises, the reference releases
+// bias_ok t_ok_us later, and clk's first rising edge comes t_first_us after en; clk then toggles
+// every 1/(2f). en low is taken only while clk is low, so the clock always stops low, as nov
+// does; run falls then and bias_ok with it. The defaults are tt figures of the transistor
+// circuit in the CI run of 26 December 2026 on the extracted core (osc: frequency and first
+// edge; trim: step; line and tempco at tt: kv, a1, a2; bias: bias_ok); a fit at each corner
+// from block runs is still to come.
+`timescale 1ns / 1ps
+module turtle_tick_model #(
+    parameter real F_CORNER_KHZ = 99.49,  // code 8, 1.8 V, 27 C
+    parameter real S1 = 0.0360,           // trim: relative step a code
+    parameter real S2 = 0.0,              // trim: curvature
+    parameter real KV = 1.5e-3,           // supply: relative change a volt
+    parameter real A1 = 7.1e-5,           // temperature: relative change a kelvin
+    parameter real A2 = -3.8e-6,          // temperature: curvature a kelvin squared
+    parameter real T_FIRST_US = 23.0,     // en to clk's first rising edge
+    parameter real T_OK_US = 32.5         // run to bias_ok
+) (
+    input  logic       en,
+    input  logic [3:0] trim,
+    input  real        vdd,
+    input  real        temp,
+    output logic       clk,
+    output logic       run,
+    output logic       bias_ok
+);
+  real f_khz, half_ns;
+
+  function automatic real freq_khz(input logic [3:0] code, input real v, input real t);
+    real dc, dt;
+    dc = real'(code) - 8.0;
+    dt = t - 27.0;
+    return F_CORNER_KHZ * (1.0 + S1 * dc + S2 * dc * dc) * (1.0 + KV * (v - 1.8))
+           * (1.0 + A1 * dt + A2 * dt * dt);
+  endfunction
+
+  initial begin
+    clk = 1'b0;
+    run = 1'b0;
+    bias_ok = 1'b0;
+  end
+
+  // start: run at once, bias_ok after the reference's start-up; each start has its own number,
+  // so the timer of an earlier start that was stopped again cannot raise bias_ok early
+  int unsigned starts = 0;
+  task automatic reference(input int unsigned mine);
+    #(T_OK_US * 1000.0);
+    if (run && starts == mine) bias_ok = 1'b1;
+  endtask
+
+  always @(posedge en) begin
+    if (!run) begin
+      run = 1'b1;
+      starts++;
+      fork
+        reference(starts);
+      join_none
+    end
+  end
+
+  // the clock: first rising edge T_FIRST_US after run, then a half period at a time; the
+  // frequency follows trim, vdd and temp at every edge; a disable ends the run on a low level
+  always begin
+    wait (run);
+    #(T_FIRST_US * 1000.0);
+    while (run) begin
+      if (!en) begin
+        run = 1'b0;
+        bias_ok = 1'b0;
+      end else begin
+        f_khz = freq_khz(trim, vdd, temp);
+        half_ns = 1.0e6 / (2.0 * f_khz);
+        clk = 1'b1;
+        #(half_ns);
+        clk = 1'b0;
+        #(half_ns);
+      end
+    end
+  end
+endmodule

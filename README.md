@@ -91,6 +91,22 @@ planted layout faults. `make check-heads` checks that every resistor head holds 
 Magic's extraction does not see (Design failures, Missing resistor-head contact invisible to
 LVS). docs/core_layout.png is written by `make layout-png` (layout/png.py).
 
+## Logic and model
+
+rtl/tick_ctrl.sv holds the logic in reset while run or bias_ok is low, releases it through two
+flops on clk, raises ready on the 46th clk edge after the release and opens clk_out through the
+kit's clock gate (sky130_fd_sc_hd__dlclkp_1). Counted from en, with the model's timing (clk's
+first edge 23 us and bias_ok 32.5 us after en), ready rises at cycle 48 at code 8 and 49 at
+code 15, and clk_out's first edge comes at cycle 49 and 50. The bench around the model
+(tests/logic/tb_tick_ctrl.sv: enable, disable at each clock level, re-enable at code 15, reset
+in mid-count and after ready, glitches on en) counts 0 failures, and the reset test 0 unknown
+outputs; the stock flow routes it with no violation, setup slack 7897 ns and hold slack
+0.095 ns at the slow and fast corners with a 5 % derate (single runs of `signoff sim
+signoff/turtle_tick.toml logic` and `flow`, 26 December 2026). The top level does not hold the
+logic yet (listed). model/turtle_tick_model.sv is the real-number model, f = f_corner r(code)
+(1 + kv (vdd - 1.8)) (1 + a1 (T - 27) + a2 (T - 27)^2), with run G's tt figures as defaults; its
+fit at each corner is not built (listed).
+
 ## Pins
 
 | pin | direction | function |
@@ -103,7 +119,9 @@ LVS). docs/core_layout.png is written by `make layout-png` (layout/png.py).
 ## Tools and set-up
 
 The project needs ngspice (45), Python 3 with NumPy and pytest, KLayout (its Python module for
-layout/core.py, its batch mode for the head check), and `signoff`, the sign-off
+layout/core.py, its batch mode for the head check), Icarus Verilog (the logic benches), Yosys
+with its built-in read_slang, OpenROAD and the stock OpenROAD flow at $FLOW_HOME (the logic's
+flow), and `signoff`, the sign-off
 command installed on this machine, which judges every bench against the locked limits. Only a
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is
 on the pending list.
@@ -115,6 +133,8 @@ on the pending list.
     make corners # every block's shortest bench and a short whole-circuit run at the crossings,
                  # outside CI (about 30 minutes on 8 cores); writes docs/corners.md
     make simtime # simulated, CPU and wall time of each run of the last sign-off run
+    make logic   # tick_ctrl in Icarus: the self-checking bench around the model, the reset test
+    make flow    # tick_ctrl through the stock OpenROAD flow into build/flow, slack and violations
 
 `make ota`, `make loop`, `make mc` and the other bench names run one bench at tt
 (CORNER=ss_cold or ff_hot for the others). `make loop-codes` runs the loop bench at trim
@@ -127,7 +147,10 @@ codes 0 and 15, which CI does not.
 | blocks/ | one hand-written SPICE subcircuit a block: bias, rcnet, ota, core, vco, nov, and the top turtle_tick |
 | benches/ | ngspice decks, one a bench, the bench oscillator that locks the core alone (bench_clock.sp, set up by core_lock.sp), the crossings configuration (crossings.toml), and the measurement code that reads the decks' data and run folders (clockmeas.py, measure.py, runlogs.py, corners.py, simtime.py) |
 | signoff/ | the sign-off configurations (turtle_tick.toml for the whole IP, core.toml for the drawn core), the locked limits (copied unchanged) and the pending list |
+| rtl/ | tick_ctrl.sv, the logic (synthesisable SystemVerilog) |
+| model/ | turtle_tick_model.sv, the real-number model for chip simulations |
+| flow/ | the logic's flow: config.mk for the stock OpenROAD flow, the SDC, two hooks and run.sh |
 | layout/ | core.py (the drawn core), reduce_pex.py (lumps small couplings of the extracted netlist), res_heads.drc (resistor-head contacts), png.py (the layout's picture) |
-| tests/ | tests of the measurement code and of reduce_pex.py (inputs in tests/cases); tests/faults holds the planted faults |
+| tests/ | tests of the measurement code and of reduce_pex.py (inputs in tests/cases); the logic benches (tests/logic, run by benches/logic.sh); tests/faults holds the planted faults |
 | docs/ | review table (review.md), design failures (failures.md), solver options, trust and cost (simulation.md), crossings (corners.md, written by `make corners`), the layout's picture (core_layout.png, written by `make layout-png`) |
 | docs/design_review.rst | the design review of the plan |

@@ -20,7 +20,7 @@ rerun on the extracted core. What is open is listed, with its reason, in signoff
 | DR5 reset and dead reference | osc supply-ramp case; planted fault with the start-up branch left open, caught by bias_startup | ramp start 24 cycles at tt (run G); the fault is caught (run G's faults check) |
 | DR6 runt on disable | osc disables at each clock level and prints clk_out's shortest pulse | shortest pulse 4.80, 5.72 and 3.91 us at tt, ss_cold, ff_hot; the clock stops low at every corner (run G) |
 | DR7 re-enable with vc charged | osc case with en low for 50 us, then high | re-enable settles in 28, 32 and 12 cycles at tt, ss_cold, ff_hot (run G) |
-| DR8 ready against the 50-cycle row | osc counts settling on nov's clk | tick_ctrl is not built; listed |
+| DR8 ready against the 50-cycle row | osc counts settling on nov's clk; tick_ctrl raises ready 46 edges after its release; tests/logic/tb_tick_ctrl.sv around the model (logic_bench) | ready at cycle 48 (code 8) and 49 (code 15) from en, clk_out's first edge at 49 and 50, no runt, 0 failures (single run of the logic bench); the top level does not hold tick_ctrl yet, so osc does not print it; listed |
 | DR9 simulation time | CI's wall time, printed by .ci/run; docs/simulation.md | run G took 2269 s on 8 cores (273.5 CPU-minutes of analysis, one more run beside it); run E, the schematic core, 936 s |
 | SR1 enable latch locked with clk high | novstart bench from clk = 1, run = 0 (forced_start_en_high, forced_start_en_rising) | first clk rising edge 6.01 us after the start with en already high (en sets run at once, so clk starts high for 1 us until ring's first edge), 1.01 us after en rises; every corner (run G) |
 | SR2 crossover against trim | OTA tail follows the trim code; loop bench at code 8 in CI, codes 0 and 15 by `make loop-codes` | tt 80.4 and 84.1 deg, ss_cold code 15 80.7 deg, ff_hot 83.2 and 98.4 deg (scattered) at codes 0 and 15 (schematic core); ss_cold code 0 gives no crossover above the bench's lowest tone; listed |
