@@ -300,3 +300,13 @@ passes through that state, and the operating point the solver finds depends on i
 (signoff's spice settings found it, plain ngspice did not). Fix: short, loop, line and tempco
 ramp the supply from 0 in 5 us, with en still rising at 10 us, so every run starts from the one
 state all nodes at 0 V. ss_198_0 then read 82.56 kHz, settled in 15 cycles, with no divide error.
+
+## clk_out's first edge at cycle 51
+The first tick_ctrl raised ready on the 48th clk edge after its release. Its bench around the
+model counted from en and found ready at cycle 50 and clk_out's first edge at cycle 51 at code 8
+(52 at code 15), against "by cycle 50": bias_ok comes about 9 us after clk's first edge, so one
+or two clk edges pass before the synchroniser starts, and the release takes two more. Fix: ready
+on the 46th edge after the release, so ready rises at cycle 48 (49 at code 15) and clk_out's
+first edge comes at cycle 49 (50). The same bench found the model raising bias_ok early after a
+start that was stopped again within 32.5 us (an earlier start's timer); each start now has its
+own number.
