@@ -30,7 +30,8 @@ under 1 fF lumped to ground) and the other blocks as schematics (transistors wit
 and estimated wire loads), at trim code 8. Run G is the CI run of 26 December 2026 (`.ci/run` in
 a clean clone with an empty HOME: `signoff run signoff/turtle_tick.toml` with the options of
 signoff/turtle_tick.toml, trapezoidal, reltol = 3.3e-4, chgtol = 1e-16, abstol = 1e-14; 2269 s on
-8 cores). Run H is the osc bench of the same design at tt with reltol three times tighter
+8 cores); run I, the CI run that added the logic, gave every analog figure again, in 1721 s.
+Run H is the osc bench of the same design at tt with reltol three times tighter
 (1.1e-4). The sign-off's own table is written to build/signoff/turtle_tick/spec/table.md by
 `make test`; the schematic core's figures (run C) are in docs/review.md. No figure here is from a
 model. The crossings (every process at both supply and temperature ends) are in docs/corners.md,
@@ -101,8 +102,8 @@ code 15, and clk_out's first edge comes at cycle 49 and 50. The bench around the
 (tests/logic/tb_tick_ctrl.sv: enable, disable at each clock level, re-enable at code 15, reset
 in mid-count and after ready, glitches on en) counts 0 failures, and the reset test 0 unknown
 outputs; the stock flow routes it with no violation, setup slack 7897 ns and hold slack
-0.095 ns at the slow and fast corners with a 5 % derate (single runs of `signoff sim
-signoff/turtle_tick.toml logic` and `flow`, 26 December 2026). The top level does not hold the
+0.095 ns at the slow and fast corners with a 5 % derate (run I; two earlier single runs of the
+flow read 0.109 and 0.095 ns of hold slack, so the flow's figure moves by up to 0.014 ns). The top level does not hold the
 logic yet (listed). model/turtle_tick_model.sv is the real-number model, f = f_corner r(code)
 (1 + kv (vdd - 1.8)) (1 + a1 (T - 27) + a2 (T - 27)^2), with run G's tt figures as defaults; its
 fit at each corner is not built (listed).

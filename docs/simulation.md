@@ -59,83 +59,85 @@ drawn 49.57 x 49.57 um, CI's options (run F) against reltol 1.1e-4: 99.502 again
 (0.019 %), 0.4330 against 0.4333 uA, start-up 28 and 29 cycles, 0 and 0 divide errors; the phase
 gap's lower bound -18.5 ns against 21.8 ns (see the pending row phase_gap).
 
-## Cost of each run (run G, the CI run)
+## Cost of each run (run I, the CI run)
 
-Written by benches/simtime.py (`make simtime`) from run G, the CI run of 26 December 2026 on the
-extracted core (`.ci/run` in a clean clone with an empty HOME, on this machine's 8 cores; one
-more ngspice run, the tolerance check below at low priority, ran beside it): simulated time
-from each deck's tran lines, CPU time from ngspice's analysis time, wall time from the run
-folder. Its wall time was 2269 s, of which 2204 s were the specification's checks. coretemp,
+Written by benches/simtime.py (`make simtime`) from run I, the CI run of 26 December 2026 that
+added the logic (`.ci/run` in a clean clone with an empty HOME, on this machine's 8 cores, with
+one ngspice run beside it at the lowest priority): simulated time from each deck's tran lines,
+CPU time from ngspice's analysis time, wall time from the run folder. Its wall time was 1721 s,
+of which 1667 s were the specification's checks; every analog figure equals run G's (the CI run
+of the same analog design before the logic, 2269 s with the same low-priority run taking more
+of the machine). The logic and flow benches are not ngspice runs and are not in the table: the
+logic benches take about a second, the flow about 66 s on two cores (single runs). coretemp,
 restc and vcotune carry no row and do not run in CI.
 
-Against run E (the CI run of the schematic core, 936 s, nothing else running) every bench took
-longer, the ones without the core too (novstart 0.51 against 0.39 CPU-minutes at tt, bias 0.34
-against 0.22), and osc at tt took 20.6 against 8.7 CPU-minutes. How much of that is the
-extracted core and how much this run's load was not separated: osc at tt on the lumped netlist
-took 12.2 CPU-minutes in an earlier run on a loaded machine (see Extracted core). The whole circuit
-cost 6.9 CPU-minutes a simulated ms at tt here (osc), against the aim of 1.5 (listed in
-signoff/pending). The line bench is the longest run (2.45 ms simulated, up to 21.8 minutes at
-ff_hot), above the architecture's budget of 2 ms, since its windows must start after the loop
-has settled (Design failures, Line windows not settled at ss_cold).
+The whole circuit cost 5.0 CPU-minutes a simulated ms at tt here (osc), against the aim of 1.5
+(listed in signoff/pending); run E, the CI run of the schematic core, read 2.9, and osc at tt
+took 15.0 CPU-minutes here against 8.7 there. How much of that is the extracted core and how
+much the machine's load was not separated: the lumped netlist cost about as much as the
+schematic over 0.5 ms (runs P) but 12.2 CPU-minutes for osc at tt in an earlier run on a loaded
+machine (see Extracted core). The line bench is the longest run (2.45 ms simulated, up to 15.8
+minutes at ff_hot), above the architecture's budget of 2 ms, since its windows must start after
+the loop has settled (Design failures, Line windows not settled at ss_cold).
 
 | bench | corner | simulated ms | CPU min | wall min | CPU min a simulated ms |
 |---|---|---|---|---|---|
-| bias | ff_hot | 1.2 | 0.25 | 0.27 | 0.21 |
-| bias | ss_cold | 1.2 | 0.23 | 0.25 | 0.19 |
-| bias | tt | 1.2 | 0.34 | 0.35 | 0.28 |
-| line | ff_hot_temp_0 | 2.45 | 21.70 | 21.75 | 8.86 |
-| line | ff_hot_temp_70 | 2.45 | 20.01 | 20.04 | 8.17 |
-| line | ss_cold_temp_0 | 2.45 | 13.60 | 13.65 | 5.55 |
-| line | ss_cold_temp_70 | 2.45 | 13.73 | 13.77 | 5.60 |
-| line | tt_temp_0 | 2.45 | 18.59 | 18.64 | 7.59 |
-| line | tt_temp_70 | 2.45 | 17.65 | 17.69 | 7.21 |
-| loop | ff_hot | 1.6 | 11.53 | 11.56 | 7.21 |
-| loop | ss_cold | 1.6 | 6.78 | 6.80 | 4.24 |
-| loop | tt | 1.6 | 10.97 | 11.00 | 6.86 |
-| mc | tt_sample_1 | 0.9 | 0.65 | 0.67 | 0.73 |
-| mc | tt_sample_10 | 0.9 | 0.71 | 0.73 | 0.78 |
-| mc | tt_sample_11 | 0.9 | 0.78 | 0.80 | 0.86 |
-| mc | tt_sample_12 | 0.9 | 0.62 | 0.64 | 0.69 |
-| mc | tt_sample_13 | 0.9 | 0.93 | 0.95 | 1.03 |
-| mc | tt_sample_14 | 0.9 | 0.86 | 0.88 | 0.95 |
-| mc | tt_sample_15 | 0.9 | 0.84 | 0.86 | 0.93 |
-| mc | tt_sample_16 | 0.9 | 0.77 | 0.80 | 0.86 |
-| mc | tt_sample_17 | 0.9 | 0.77 | 0.79 | 0.85 |
-| mc | tt_sample_18 | 0.9 | 0.71 | 0.73 | 0.79 |
-| mc | tt_sample_19 | 0.9 | 0.70 | 0.72 | 0.77 |
-| mc | tt_sample_2 | 0.9 | 0.65 | 0.67 | 0.72 |
-| mc | tt_sample_20 | 0.9 | 0.77 | 0.79 | 0.85 |
-| mc | tt_sample_21 | 0.9 | 0.67 | 0.69 | 0.74 |
-| mc | tt_sample_22 | 0.9 | 0.62 | 0.65 | 0.69 |
-| mc | tt_sample_23 | 0.9 | 0.68 | 0.70 | 0.76 |
-| mc | tt_sample_24 | 0.9 | 0.87 | 0.89 | 0.97 |
-| mc | tt_sample_25 | 0.9 | 0.77 | 0.79 | 0.86 |
-| mc | tt_sample_26 | 0.9 | 0.67 | 0.69 | 0.74 |
-| mc | tt_sample_27 | 0.9 | 0.68 | 0.71 | 0.75 |
-| mc | tt_sample_28 | 0.9 | 0.72 | 0.74 | 0.80 |
-| mc | tt_sample_29 | 0.9 | 0.74 | 0.76 | 0.82 |
-| mc | tt_sample_3 | 0.9 | 0.55 | 0.57 | 0.61 |
-| mc | tt_sample_30 | 0.9 | 0.64 | 0.66 | 0.71 |
-| mc | tt_sample_4 | 0.9 | 0.53 | 0.55 | 0.59 |
-| mc | tt_sample_5 | 0.9 | 0.70 | 0.72 | 0.78 |
-| mc | tt_sample_6 | 0.9 | 0.63 | 0.65 | 0.70 |
-| mc | tt_sample_7 | 0.9 | 0.74 | 0.76 | 0.82 |
-| mc | tt_sample_8 | 0.9 | 0.66 | 0.68 | 0.74 |
-| mc | tt_sample_9 | 0.9 | 0.64 | 0.65 | 0.71 |
-| novstart | ff_hot | 0.1 | 0.49 | 0.50 | 4.85 |
-| novstart | ss_cold | 0.1 | 0.48 | 0.49 | 4.81 |
-| novstart | tt | 0.1 | 0.51 | 0.53 | 5.13 |
-| osc | ff_hot | 3 | 23.69 | 23.74 | 7.90 |
-| osc | ss_cold | 3 | 16.33 | 16.38 | 5.44 |
-| osc | tt | 3 | 20.62 | 20.67 | 6.87 |
-| ota | ff_hot | 1 | 0.15 | 0.16 | 0.15 |
-| ota | ss_cold | 1 | 0.14 | 0.15 | 0.14 |
-| ota | tt | 1 | 0.11 | 0.13 | 0.11 |
-| tempco | ff_hot | 2.4 | 17.52 | 17.55 | 7.30 |
-| tempco | ss_cold | 2.4 | 10.49 | 10.52 | 4.37 |
-| tempco | tt | 2.4 | 13.91 | 13.94 | 5.80 |
-| trim | ff_hot | 5.65 | 4.83 | 4.85 | 0.86 |
-| trim | ss_cold | 5.65 | 3.32 | 3.34 | 0.59 |
-| trim | tt | 5.65 | 4.24 | 4.26 | 0.75 |
+| bias | ff_hot | 1.2 | 0.27 | 0.29 | 0.23 |
+| bias | ss_cold | 1.2 | 0.34 | 0.35 | 0.28 |
+| bias | tt | 1.2 | 0.25 | 0.26 | 0.21 |
+| line | ff_hot_temp_0 | 2.45 | 15.75 | 15.79 | 6.43 |
+| line | ff_hot_temp_70 | 2.45 | 15.20 | 15.23 | 6.21 |
+| line | ss_cold_temp_0 | 2.45 | 10.44 | 10.48 | 4.26 |
+| line | ss_cold_temp_70 | 2.45 | 10.42 | 10.46 | 4.25 |
+| line | tt_temp_0 | 2.45 | 11.24 | 11.28 | 4.59 |
+| line | tt_temp_70 | 2.45 | 12.60 | 12.64 | 5.14 |
+| loop | ff_hot | 1.6 | 8.42 | 8.45 | 5.27 |
+| loop | ss_cold | 1.6 | 5.79 | 5.81 | 3.62 |
+| loop | tt | 1.6 | 8.28 | 8.30 | 5.17 |
+| mc | tt_sample_1 | 0.9 | 0.45 | 0.46 | 0.50 |
+| mc | tt_sample_10 | 0.9 | 0.57 | 0.59 | 0.63 |
+| mc | tt_sample_11 | 0.9 | 0.51 | 0.53 | 0.56 |
+| mc | tt_sample_12 | 0.9 | 0.54 | 0.55 | 0.60 |
+| mc | tt_sample_13 | 0.9 | 0.55 | 0.57 | 0.62 |
+| mc | tt_sample_14 | 0.9 | 0.67 | 0.68 | 0.74 |
+| mc | tt_sample_15 | 0.9 | 0.59 | 0.60 | 0.65 |
+| mc | tt_sample_16 | 0.9 | 0.55 | 0.57 | 0.61 |
+| mc | tt_sample_17 | 0.9 | 0.66 | 0.68 | 0.74 |
+| mc | tt_sample_18 | 0.9 | 0.59 | 0.61 | 0.66 |
+| mc | tt_sample_19 | 0.9 | 0.52 | 0.54 | 0.58 |
+| mc | tt_sample_2 | 0.9 | 0.47 | 0.49 | 0.52 |
+| mc | tt_sample_20 | 0.9 | 0.47 | 0.49 | 0.53 |
+| mc | tt_sample_21 | 0.9 | 0.60 | 0.63 | 0.67 |
+| mc | tt_sample_22 | 0.9 | 0.58 | 0.60 | 0.64 |
+| mc | tt_sample_23 | 0.9 | 0.60 | 0.62 | 0.67 |
+| mc | tt_sample_24 | 0.9 | 0.55 | 0.57 | 0.61 |
+| mc | tt_sample_25 | 0.9 | 0.53 | 0.55 | 0.59 |
+| mc | tt_sample_26 | 0.9 | 0.57 | 0.59 | 0.64 |
+| mc | tt_sample_27 | 0.9 | 0.46 | 0.48 | 0.51 |
+| mc | tt_sample_28 | 0.9 | 0.56 | 0.58 | 0.62 |
+| mc | tt_sample_29 | 0.9 | 0.58 | 0.60 | 0.65 |
+| mc | tt_sample_3 | 0.9 | 0.58 | 0.60 | 0.64 |
+| mc | tt_sample_30 | 0.9 | 0.51 | 0.53 | 0.56 |
+| mc | tt_sample_4 | 0.9 | 0.51 | 0.54 | 0.57 |
+| mc | tt_sample_5 | 0.9 | 0.61 | 0.63 | 0.67 |
+| mc | tt_sample_6 | 0.9 | 0.67 | 0.69 | 0.75 |
+| mc | tt_sample_7 | 0.9 | 0.60 | 0.63 | 0.67 |
+| mc | tt_sample_8 | 0.9 | 0.63 | 0.66 | 0.70 |
+| mc | tt_sample_9 | 0.9 | 0.58 | 0.60 | 0.65 |
+| novstart | ff_hot | 0.1 | 0.38 | 0.39 | 3.78 |
+| novstart | ss_cold | 0.1 | 0.44 | 0.45 | 4.40 |
+| novstart | tt | 0.1 | 0.45 | 0.47 | 4.51 |
+| osc | ff_hot | 3 | 17.16 | 17.19 | 5.72 |
+| osc | ss_cold | 3 | 10.30 | 10.34 | 3.43 |
+| osc | tt | 3 | 15.03 | 15.07 | 5.01 |
+| ota | ff_hot | 1 | 0.13 | 0.15 | 0.13 |
+| ota | ss_cold | 1 | 0.14 | 0.16 | 0.14 |
+| ota | tt | 1 | 0.10 | 0.11 | 0.10 |
+| tempco | ff_hot | 2.4 | 12.80 | 12.84 | 5.33 |
+| tempco | ss_cold | 2.4 | 8.04 | 8.07 | 3.35 |
+| tempco | tt | 2.4 | 11.20 | 11.22 | 4.67 |
+| trim | ff_hot | 5.65 | 3.98 | 4.00 | 0.70 |
+| trim | ss_cold | 5.65 | 2.92 | 2.94 | 0.52 |
+| trim | tt | 5.65 | 3.47 | 3.49 | 0.61 |
 
-57 runs, 273.5 CPU-minutes of analysis in all
+57 runs, 202.4 CPU-minutes of analysis in all
