@@ -39,11 +39,11 @@ the simulation cost and the solver study in docs/simulation.md.
 
 | figure | tt, 1.8 V, 27 C | ss_cold, 1.62 V, 0 C | ff_hot, 1.98 V, 70 C | limit | run |
 |---|---|---|---|---|---|
-| frequency | 99.49 kHz | 82.47 kHz | 124.54 kHz | 98 to 102 kHz at tt; 70 to 150 kHz | G, osc |
-| supply current, locked | 0.432 uA | 0.330 uA | 0.640 uA | 1.0 uA at tt (0.5 uA stretch) | G, osc |
-| start-up, worst of supply ramp and re-enable | 28 cycles | 32 cycles | 12 cycles | 50 cycles | G, osc |
+| frequency | 99.49 kHz (99.51 in run H) | 82.47 kHz | 124.54 kHz | 98 to 102 kHz at tt; 70 to 150 kHz | G, osc |
+| supply current, locked | 0.432 uA (0.433 in run H) | 0.330 uA | 0.640 uA | 1.0 uA at tt (0.5 uA stretch) | G, osc |
+| start-up, worst of supply ramp and re-enable | 28 cycles (30 in run H) | 32 cycles | 12 cycles | 50 cycles | G, osc |
 | divide errors (clk periods not holding two ring periods) | 0 | 0 | 0 | 0 | G, osc |
-| phase gap, lower bound from the samples | -13.1 ns (open) | -27.3 ns (open) | -17.2 ns (open) | at least 10 ns | G, osc |
+| phase gap, lower bound from the samples | -13.1 ns (-3.0 ns in run H; open) | -27.3 ns (open) | -17.2 ns (open) | at least 10 ns | G, osc |
 | phase gap, nov alone | 44.5 ns | 62.6 ns | 30.3 ns | | G, novstart |
 | phi1 duty | 49.82 % | 49.78 % | 49.97 % | | G, osc |
 | clk_out's shortest pulse on disable | 4.80 us | 5.72 us | 3.91 us | | G, osc |

@@ -25,13 +25,13 @@ rerun on the extracted core. What is open is listed, with its reason, in signoff
 | DR9 simulation time | CI's wall time, printed by .ci/run; docs/simulation.md | run I, the CI run that added the logic, took 1721 s on 8 cores (202.4 CPU-minutes of analysis); run G 2269 s with a low-priority run taking more of the machine; run E, the schematic core, 936 s |
 | SR1 enable latch locked with clk high | novstart bench from clk = 1, run = 0 (forced_start_en_high, forced_start_en_rising) | first clk rising edge 6.01 us after the start with en already high (en sets run at once, so clk starts high for 1 us until ring's first edge), 1.01 us after en rises; every corner (run G) |
 | SR2 crossover against trim | OTA tail follows the trim code; loop bench at code 8 in CI, codes 0 and 15 by `make loop-codes` | tt 80.4 and 84.1 deg, ss_cold code 15 80.7 deg, ff_hot 83.2 and 98.4 deg (scattered) at codes 0 and 15 (schematic core); ss_cold code 0 gives no crossover above the bench's lowest tone; listed |
-| RV1 divider lands in its other state inside one step | dynamic master-slave divider and a run that en holds without a latch (blocks/nov.sp); own row divide_exact on osc.divide_errors, every corner; short bench at every crossing (run X); osc at tt with reltol 3x tighter (run H) | 0 divide errors at tt, ss_cold, ff_hot (run G) and at all 18 crossings, each settling within 37 cycles (run X); run H against run G: see docs/simulation.md. The trapezoidal rule at reltol 1e-3 miscounts (78 errors in 1.2 ms, runs T), which is why CI runs it at 3.3e-4 |
+| RV1 divider lands in its other state inside one step | dynamic master-slave divider and a run that en holds without a latch (blocks/nov.sp); own row divide_exact on osc.divide_errors, every corner; short bench at every crossing (run X); osc at tt with reltol 3x tighter (run H) | 0 divide errors at tt, ss_cold, ff_hot (run G) and at all 18 crossings, each settling within 37 cycles (run X); osc at tt 99.485 kHz (run G) against 99.511 kHz (run H), 0.026 % apart, 0 divide errors in both. The trapezoidal rule at reltol 1e-3 miscounts (78 errors in 1.2 ms, runs T), which is why CI runs it at 3.3e-4 |
 | RV2 simulation cost | docs/simulation.md (run I's table and runs T) | whole circuit 5.0 CPU-min a simulated ms at tt in run I (osc), 2.9 in run E on the schematic core, against an aim of 1.5; listed after three attempts. CI took 1721 s (run I) |
 | RV3 temperature compensation | itc generator in blocks/bias.sp, string scaled in blocks/rcnet.sp; restc bench (one resistor each) | res_high_po +521 ppm/K, res_generic_po +899 ppm/K (restc, a single bench run), so a series cancel cannot work; temp_shift 0.50, 1.15 and 0.93 % at tt, ss_cold, ff_hot (run G), against the 3 % limit and a 1 % aim missed at ss_cold (listed) |
 | RV4 loop margin at ss_cold | vcotune (k_ring), ota bench read at out = 0.9 and 0.65 V, loop bench | k_ring 2.99, 3.85, 2.48 /V at 200 kHz (vcotune, single runs); OTA 93.8, 94.3, 93.2 deg at both levels (run G); loop 79.9, 77.0, 92.6 deg (run G) after a nulling resistor in the Miller path (see Design failures) |
 | RV5 bias start-up at ss_cold | bias bench (bias_startup), planted open start-up branch | 22.8, 29.5, 20.1 us at tt, ss_cold, ff_hot; bias_ok 32 to 34 us after run; fault caught (run G); 10.2 to 35.7 us over the crossings (run X) |
 | RV6 line and tempco windows after settling | line steps 1.8, 1.62, 1.98, 1.8 V at 0.8, 1.35 and 1.9 ms; tempco locks 0.8 ms at each temperature | line shift at most 0.224 % (ss_cold, 0 C); the return to 1.8 V differs from the first 1.8 V figure by 0.15 % at most (ss_cold, 0 C), run G |
-| RV7 non-overlap | starved delays in nov; own row phase_gap on osc, a lower bound from the samples; novstart prints nov's own gap | nov alone 44.5, 62.6, 30.3 ns (run G, novstart); whole circuit at CI's options -13.1, -27.3, -17.2 ns (run G), where one solver step can hold both edges; run H: see docs/simulation.md; listed |
+| RV7 non-overlap | starved delays in nov; own row phase_gap on osc, a lower bound from the samples; novstart prints nov's own gap | nov alone 44.5, 62.6, 30.3 ns (run G, novstart); whole circuit at CI's options -13.1, -27.3, -17.2 ns (run G), where one solver step can hold both edges; -3.0 ns at tt in run H; listed |
 
 ## Drawn core
 

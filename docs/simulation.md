@@ -59,6 +59,12 @@ drawn 49.57 x 49.57 um, CI's options (run F) against reltol 1.1e-4: 99.502 again
 (0.019 %), 0.4330 against 0.4333 uA, start-up 28 and 29 cycles, 0 and 0 divide errors; the phase
 gap's lower bound -18.5 ns against 21.8 ns (see the pending row phase_gap).
 
+Tolerance check after the run latch changed (run H against run G): osc at tt on the same design,
+CI's options against reltol 1.1e-4: 99.485 against 99.511 kHz (0.026 %), 0.4317 against
+0.4327 uA, start-up 28 and 30 cycles, 0 and 0 divide errors, shortest clk_out pulse on disable
+4.80 and 4.81 us; the phase gap's lower bound -13.1 against -3.0 ns. Run H took 4,637
+CPU-seconds, part of it at low priority beside a CI run.
+
 ## Cost of each run (run I, the CI run)
 
 Written by benches/simtime.py (`make simtime`) from run I, the CI run of 26 December 2026 that
