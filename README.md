@@ -27,15 +27,16 @@ non-overlapping phases that switch Cs.
 
 Figures of the whole circuit with the core as drawn and extracted (Magic's netlist, couplings
 under 1 fF lumped to ground) and the other blocks as schematics (transistors with junction areas
-and estimated wire loads), at trim code 8. Run G is the CI run of 26 December 2026 (`.ci/run` in
-a clean clone with an empty HOME: `signoff run signoff/turtle_tick.toml` with the options of
-signoff/turtle_tick.toml, trapezoidal, reltol = 3.3e-4, chgtol = 1e-16, abstol = 1e-14; 2269 s on
-8 cores); run I, the CI run that added the logic, gave every analog figure again, in 1721 s.
-Run H is the osc bench of the same design at tt with reltol three times tighter
-(1.1e-4). The sign-off's own table is written to build/signoff/turtle_tick/spec/table.md by
-`make test`; the schematic core's figures (run C) are in docs/review.md. No figure here is from a
-model. The crossings (every process at both supply and temperature ends) are in docs/corners.md,
-the simulation cost and the solver study in docs/simulation.md.
+and estimated wire loads), at trim code 8 unless a row says otherwise. Run G is the CI run of 26
+December 2026 (`.ci/run` in a clean clone with an empty HOME: `signoff run
+signoff/turtle_tick.toml` with the options of signoff/turtle_tick.toml, trapezoidal, reltol =
+3.3e-4, chgtol = 1e-16, abstol = 1e-14; 2269 s on 8 cores); run I, the CI run that added the
+logic, gave every analog figure again, in 1721 s. Run K is `make loop-codes` on the same design
+at the three corners (outside CI). Run H is the osc bench of the same design at tt with reltol
+three times tighter (1.1e-4). The sign-off's own table is written to
+build/signoff/turtle_tick/spec/table.md by `make test`. No figure here is from a model. The
+crossings (every process at both supply and temperature ends) are in docs/corners.md, the
+simulation cost and the solver study in docs/simulation.md.
 
 | figure | tt, 1.8 V, 27 C | ss_cold, 1.62 V, 0 C | ff_hot, 1.98 V, 70 C | limit | run |
 |---|---|---|---|---|---|
@@ -48,6 +49,7 @@ the simulation cost and the solver study in docs/simulation.md.
 | phi1 duty | 49.82 % | 49.78 % | 49.97 % | | G, osc |
 | clk_out's shortest pulse on disable | 4.80 us | 5.72 us | 3.91 us | | G, osc |
 | loop phase margin, code 8 | 79.9 deg (f/50) | 77.0 deg (f/46) | 92.6 deg (f/70) | 50 deg | G, loop |
+| loop phase margin, codes 0 and 15 | 65.8, 78.9 deg | 69.1, 73.8 deg | 71.5, 79.0 deg | 50 deg | K, loop |
 | OTA gain, UGF, phase margin, out at 0.9 V | 85.7 dB, 3.33 kHz, 93.8 deg | 85.6 dB, 2.62 kHz, 94.3 deg | 85.9 dB, 4.47 kHz, 93.2 deg | 55 deg | G, ota |
 | the same, out at 0.65 V | 85.3 dB, 3.33 kHz, 93.8 deg | 85.2 dB, 2.62 kHz, 94.3 deg | 85.7 dB, 4.47 kHz, 93.2 deg | | G, ota |
 | OTA slew, rising and falling | 1.74, 1.64 V/ms | 1.32, 1.25 V/ms | 2.43, 2.25 V/ms | | G, ota |

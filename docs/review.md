@@ -8,9 +8,9 @@ latch was changed (see Design failures, Run latch flipped inside one solver step
 osc bench of run G's design at tt with reltol 1.1e-4; runs T are the tolerance study of
 docs/simulation.md; run I is the CI run that added the logic, whose analog figures equal run
 G's; run X is `make corners` of 26 December 2026 on run G's design
-(docs/corners.md). Loop figures at codes 0 and 15 are single loop benches (`make loop-codes`) on
-the schematic core with Gear at reltol 1e-3, before the options changed; they have not been
-rerun on the extracted core. What is open is listed, with its reason, in signoff/pending.
+(docs/corners.md); run K is `make loop-codes` at tt, ss_cold and ff_hot on run G's design (the
+loop bench at trim codes 0 and 15, CI's options), outside CI. What is open is listed, with its
+reason, in signoff/pending.
 
 | case | covered by | result now |
 |---|---|---|
@@ -24,7 +24,7 @@ rerun on the extracted core. What is open is listed, with its reason, in signoff
 | DR8 ready against the 50-cycle row | osc counts settling on nov's clk; tick_ctrl raises ready 46 edges after its release; tests/logic/tb_tick_ctrl.sv around the model (logic_bench) | ready at cycle 48 (code 8) and 49 (code 15) from en, clk_out's first edge at 49 and 50, no runt, 0 failures (run I); the top level does not hold tick_ctrl yet, so osc does not print it; listed |
 | DR9 simulation time | CI's wall time, printed by .ci/run; docs/simulation.md | run I, the CI run that added the logic, took 1721 s on 8 cores (202.4 CPU-minutes of analysis); run G 2269 s with a low-priority run taking more of the machine; run E, the schematic core, 936 s |
 | SR1 enable latch locked with clk high | novstart bench from clk = 1, run = 0 (forced_start_en_high, forced_start_en_rising) | first clk rising edge 6.01 us after the start with en already high (en sets run at once, so clk starts high for 1 us until ring's first edge), 1.01 us after en rises; every corner (run G) |
-| SR2 crossover against trim | OTA tail follows the trim code; loop bench at code 8 in CI, codes 0 and 15 by `make loop-codes` | tt 80.4 and 84.1 deg, ss_cold code 15 80.7 deg, ff_hot 83.2 and 98.4 deg (scattered) at codes 0 and 15 (schematic core); ss_cold code 0 gives no crossover above the bench's lowest tone; listed |
+| SR2 crossover against trim | OTA tail follows the trim code; loop bench at code 8 in CI, codes 0 and 15 by `make loop-codes` | 65.8 and 78.9 deg at tt, 69.1 and 73.8 deg at ss_cold, 71.5 and 79.0 deg at ff_hot, codes 0 and 15, crossover 1.32 to 2.66 kHz (run K); limit 50 deg, design target 55 deg |
 | RV1 divider lands in its other state inside one step | dynamic master-slave divider and a run that en holds without a latch (blocks/nov.sp); own row divide_exact on osc.divide_errors, every corner; short bench at every crossing (run X); osc at tt with reltol 3x tighter (run H) | 0 divide errors at tt, ss_cold, ff_hot (run G) and at all 18 crossings, each settling within 37 cycles (run X); osc at tt 99.485 kHz (run G) against 99.511 kHz (run H), 0.026 % apart, 0 divide errors in both. The trapezoidal rule at reltol 1e-3 miscounts (78 errors in 1.2 ms, runs T), which is why CI runs it at 3.3e-4 |
 | RV2 simulation cost | docs/simulation.md (run I's table and runs T) | whole circuit 5.0 CPU-min a simulated ms at tt in run I (osc), 2.9 in run E on the schematic core, against an aim of 1.5; listed after three attempts. CI took 1721 s (run I) |
 | RV3 temperature compensation | itc generator in blocks/bias.sp, string scaled in blocks/rcnet.sp; restc bench (one resistor each) | res_high_po +521 ppm/K, res_generic_po +899 ppm/K (restc, a single bench run), so a series cancel cannot work; temp_shift 0.50, 1.15 and 0.93 % at tt, ss_cold, ff_hot (run G), against the 3 % limit and a 1 % aim missed at ss_cold (listed) |
