@@ -300,6 +300,10 @@ passes through that state, and the operating point the solver finds depends on i
 (signoff's spice settings found it, plain ngspice did not). Fix: short, loop, line and tempco
 ramp the supply from 0 in 5 us, with en still rising at 10 us, so every run starts from the one
 state all nodes at 0 V. ss_198_0 then read 82.56 kHz, settled in 15 cycles, with no divide error.
+The ramp broke the line bench's measurement, which set its clock threshold at half the lowest
+supply sample, now 0 V, and read tens of MHz; the threshold is now half the lowest supply level
+of the bench (0.81 V), and the measurement's test data starts with the ramp, so the old threshold
+fails it.
 
 ## clk_out's first edge at cycle 51
 The first tick_ctrl raised ready on the 48th clk edge after its release. Its bench around the
