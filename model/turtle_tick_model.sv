@@ -64,7 +64,9 @@ module turtle_tick_model #(
   end
 
   // the clock: first rising edge T_FIRST_US after run, then a half period at a time; the
-  // frequency follows trim, vdd and temp at every edge; a disable ends the run on a low level
+  // frequency follows trim, vdd and temp once a period; en is looked at once a period, at the
+  // end of the low half, so a disable ends the run on a low level (nov takes it earlier in the
+  // low half, once ring is low too)
   always begin
     wait (run);
     #(T_FIRST_US * 1000.0);
