@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CROSSINGS := ss_162_0,ss_162_70,ss_198_0,ss_198_70,ff_162_0,ff_162_70,ff_198_0,ff_198_70,sf_162_0,sf_162_70,sf_198_0,sf_198_70,fs_162_0,fs_162_70,fs_198_0,fs_198_70,ff_rchigh_198_70,ss_rclow_162_0
 JOBS ?= 6
 
-.PHONY: typ corners mc ota loop loop-codes bias line tempco trim test unit logic flow simtime layout lvs pex check-heads layout-png
+.PHONY: typ corners mc ota loop loop-codes bias line tempco trim model noise datasheet test unit logic flow cells simtime layout lvs pex check-heads layout-png
 
 # the drawn core: GDS from layout/core.py, DRC and LVS (KLayout and Magic, through signoff),
 # and the extracted netlist that every bench then simulates in place of core's schematic
@@ -36,7 +36,14 @@ layout-png: layout
 check-heads: layout
 	klayout -b -r layout/res_heads.drc -rd input=build/layout/core.gds
 
-typ: pex
+# tick_ctrl's gate-level netlist of kit cells (flow/cells.sh) in build/cells, which the benches
+# that carry the logic replay in Icarus (benches/logicreplay.py)
+cells: build/cells/tick_ctrl.v
+
+build/cells/tick_ctrl.v: rtl/tick_ctrl.sv flow/cells.sh flow/verilog_to_spice.py
+	bash flow/cells.sh build/cells/tick_ctrl.sp build/cells
+
+typ: pex cells
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
 
 # every block's shortest bench and the short whole-circuit run at the crossings, outside CI;
@@ -60,6 +67,21 @@ loop-codes: pex
 ota loop bias line tempco trim: pex
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
+# the model fitted from block runs and compared with the whole circuit, at each corner
+model: pex cells
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3
+
+# the clock's noise, an estimate from .noise at tt (benches/noise.sp), outside CI
+noise:
+	$(SIGNOFF) sim benches/noise.toml noise --corner tt
+
+# the datasheet's plots (docs/plots) and its table (build/datasheet_table.md) from the last
+# sign-off run, build/signoff/turtle_tick; RUN names that run on every plot
+RUN ?= the last sign-off run
+datasheet:
+	mkdir -p docs/plots
+	$(PYTHON) benches/datasheet.py build/signoff/turtle_tick "$(RUN)" docs/plots > build/datasheet_table.md
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -71,7 +93,7 @@ logic:
 flow:
 	bash flow/run.sh
 
-test: unit check-heads pex
+test: cells unit check-heads pex
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/core.toml
 

@@ -146,13 +146,19 @@ def return_ratio(time, x, y, tones, start, stop):
     return np.array([-phasor(time, y, f, start, stop) / phasor(time, x, f, start, stop) for f in tones])
 
 
+def loop_phase(gain):
+    """Phase of T at each tone in degrees, unwrapped and starting at or below 0."""
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if phase[0] > 0:
+        phase -= 360.0
+    return phase
+
+
 def crossover(tones, gain):
     """Frequency where |T| falls through 1, and the phase margin there (log interpolation)."""
     tones = np.asarray(tones, dtype=float)
     magnitude = np.log(np.abs(gain))
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    if phase[0] > 0:
-        phase -= 360.0
+    phase = loop_phase(gain)
     below = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
     if len(below) == 0:
         raise MeasureError("|T| does not cross 1 between the tones")
@@ -207,3 +213,70 @@ def shortest_gap(rise_a, fall_a, rise_b, fall_b, start, stop):
     if not gaps:
         raise MeasureError("no phase edge in the window")
     return min(gaps)
+
+
+def edge_times(edges, name):
+    """Edge times as an array, which must be finite and in increasing order."""
+    try:
+        edges = np.asarray(edges, dtype=float).reshape(-1)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not a list of times ({error})") from error
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name}: edge times are not finite and increasing")
+    return edges
+
+
+def start_cycles(clk, start, ready, gated, stop=math.inf):
+    """A start from an enable at start, counted on clk: (ready's cycle, gated's first cycle, ready's time).
+
+    clk, ready and gated (the gated clock) are rising-edge times. Cycle 0 is clk's first rising
+    edge after start. ready's cycle is that of the last clk rising edge at or before ready's first
+    rise after start; gated's first rising edge after start is given the cycle of the nearest clk
+    rising edge, which must lie within a quarter of clk's period. ready's time is from start.
+    """
+    clk = window(edge_times(clk, "clk"), start, stop)
+    ready = window(edge_times(ready, "ready"), start, stop)
+    gated = window(edge_times(gated, "the gated clock"), start, stop)
+    if len(clk) < 2:
+        raise MeasureError(f"{len(clk)} clk rising edges between {start} and {stop}")
+    if len(ready) == 0:
+        raise MeasureError(f"ready does not rise between {start} and {stop}")
+    if len(gated) == 0:
+        raise MeasureError(f"the gated clock does not rise between {start} and {stop}")
+    ready_cycle = int(np.searchsorted(clk, ready[0], side="right")) - 1
+    if ready_cycle < 0:
+        raise MeasureError(f"ready rises at {ready[0]}, before clk's first edge after {start}")
+    nearest = int(np.argmin(np.abs(clk - gated[0])))
+    period = float(np.median(np.diff(clk)))
+    if abs(clk[nearest] - gated[0]) > 0.25 * period:
+        raise MeasureError(f"the gated clock's first edge at {gated[0]} is on no clk edge")
+    return ready_cycle, nearest, float(ready[0] - start)
+
+
+def runt_pulses(rise, fall, clk_rise, clk_fall, start, stop, share=0.8):
+    """High pulses of a gated clock, start to stop, shorter than share of clk's high pulse they sit in.
+
+    A pulse sits in the clk high pulse that holds its middle, so a gated edge a little before or
+    after clk's own at the same level does not move it; a pulse whose middle falls while clk is
+    low sits in none and is a runt too. A pulse cut by the window's ends is not counted.
+    """
+    clk_rise = edge_times(clk_rise, "clk's rising edges")
+    clk_fall = edge_times(clk_fall, "clk's falling edges")
+    fall = edge_times(fall, "the falling edges")
+    runts = 0
+    for up in window(edge_times(rise, "the rising edges"), start, stop):
+        down = fall[fall > up]
+        if len(down) == 0 or down[0] > stop:
+            continue
+        middle = 0.5 * (up + down[0])
+        before = clk_rise[clk_rise <= middle]
+        if len(before) == 0:
+            runts += 1
+            continue
+        clk_down = clk_fall[clk_fall > before[-1]]
+        if len(clk_down) == 0:
+            raise MeasureError(f"clk never falls after {before[-1]}")
+        if clk_down[0] <= middle or down[0] - up < share * (clk_down[0] - before[-1]):
+            runts += 1
+    return runts
+

@@ -10,6 +10,7 @@ turtle-tick coretemp: core-only lock at 0, 35 and 70 C, trim code 8
 .include bench_clock.sp
 
 .include core_lock.sp
+vsup vdd 0 {vdd}
 
 rt0 t0 0 10k
 rt1 t1 0 10k

@@ -10,6 +10,7 @@ turtle-tick loop: frequency-loop gain and phase margin, loop broken at vctrl, tr
 .include ../blocks/ota.sp
 .include ../blocks/vco.sp
 .include ../blocks/nov.sp
+.include tick_ctrl_pins.sp
 
 * the supply ramps from 0 in 5 us with en low, so the run starts from the unpowered circuit: a DC
 * solution at full supply can hold run high, bias_ok high and vctrl at the rail, a state that no
@@ -44,7 +45,7 @@ rt0 b0 t0 10k
 rt1 b1 t1 10k
 rt2 b2 t2 10k
 rt3 b3 t3 10k
-xff clk 0 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
+xpins 0 clk run bias_ok tick_ctrl_pins
 ven ensrc 0 pwl(0 0 10u 0 10.01u {vdd})
 ren ensrc en 10k
 cen en 0 1p

@@ -13,6 +13,7 @@ turtle-tick mc: frequency error from 100 kHz before trim, one mismatch sample, t
 .include bench_clock.sp
 
 .include core_lock.sp
+vsup vdd 0 {vdd}
 
 * trim code 8 through pin resistance
 rt0 t0 0 10k

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import clockmeas as cm  # noqa: E402
+import logicreplay  # noqa: E402
 
 
 def show(name, value):
@@ -78,6 +79,27 @@ def osc(folder):
     level = 0.5 * float(np.max(supply))
     stopped_high = int(np.interp(middle, time, cm.column(data, "clk")) > level or cm.column(data, "clk")[-1] > level)
 
+    # the logic's outputs, from tick_ctrl's kit cells in Icarus on this run's clk, run and bias_ok;
+    # each start counted on clk from en: at power-up en rises with the supply
+    logic = logicreplay.replay(
+        logicreplay.input_events(time, supply, {name: cm.column(data, name) for name in logicreplay.INPUTS}), folder
+    )
+    # counted on clk's edges as the logic saw them (the same instants as its outputs' edges)
+    ready_rise, out_rise, out_fall = logic["ready"], logic["clk_out"], logic["clk_out_fall"]
+    power_up = en_rise[en_rise < en_fall[0]]
+    if len(power_up) != 1:
+        raise cm.MeasureError(f"en has {len(power_up)} rising edges before the first disable, expected 1")
+    starts = [
+        cm.start_cycles(logic["clk"], power_up[0], ready_rise, out_rise, stop=en_fall[0]),
+        cm.start_cycles(logic["clk"], reenable, ready_rise, out_rise, stop=en_fall[1]),
+    ]
+    runts = cm.runt_pulses(out_rise, out_fall, logic["clk"], logic["clk_fall"], time[0], time[-1])
+    # clk_out low from one clk period after each disable to the next enable or the end
+    out_high = sum(
+        not logicreplay.low_between(out_rise, out_fall, off + 1 / final, on)
+        for off, on in ((en_fall[0], reenable), (en_fall[1], time[-1]))
+    )
+
     show("freq_khz", final / 1e3)
     show("idd_ua", idd * 1e6)
     show("settle_cycles", max(ramp_cycles, reenable_cycles) if not math.isinf(max(ramp_cycles, reenable_cycles)) else 9999)
@@ -89,6 +111,15 @@ def osc(folder):
     show("divide_errors", errors)
     show("phase_gap_ns", gap * 1e9)
     show("stopped_high", stopped_high)
+    show("ready_cycles", max(start[0] for start in starts))
+    show("ready_ramp_cycles", starts[0][0])
+    show("ready_reenable_cycles", starts[1][0])
+    show("clk_out_first_cycle", max(start[1] for start in starts))
+    show("clk_out_first_ramp_cycle", starts[0][1])
+    show("clk_out_first_reenable_cycle", starts[1][1])
+    show("ready_us", max(start[2] for start in starts) * 1e6)
+    show("clk_out_runts", runts)
+    show("clk_out_stopped_high", out_high)
 
 
 # tones and window of benches/loop.sp
@@ -107,8 +138,9 @@ def loop(folder):
     show("pm_deg", margin)
     show("fc_hz", crossover)
     show("f_over_fc", clock / crossover)
-    for tone, value in zip(LOOP_TONES, gain):
+    for tone, value, phase in zip(LOOP_TONES, gain, cm.loop_phase(gain)):
         show(f"gain_db_{int(tone)}", 20 * math.log10(abs(value)))
+        show(f"phase_deg_{int(tone)}", phase)
 
 
 # supply steps of benches/line.sp; each figure is the last 10 cycles before a step or the end;

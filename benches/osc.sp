@@ -3,13 +3,21 @@ turtle-tick osc: frequency, current and start-up of the whole circuit at trim co
 * at 100 kHz: freq_khz, idd_ua, phi1 duty, phase gap); a disable while clk is high, en low
 * for 50 us, a re-enable, then a disable while clk is low. settle_cycles is the worse of the
 * ramp and the re-enable, counted on clk; divide_errors counts clk periods that do not hold
-* exactly two ring periods (benches/measure.py)
+* exactly two ring periods (benches/measure.py). All of these are on nov's clock, clk. On the
+* logic's outputs, from each enable: ready's cycle and clk_out's first edge counted on clk,
+* ready_us, clk_out's runts, and clk_out low after each disable
 
 .include ../blocks/turtle_tick.sp
+.include tick_ctrl_pins.sp
 
 vsup vdd 0 pwl(0 0 0.2m {vdd})
 vtie tie 0 pwl(0 0 0.2m {vdd})
-xdut vdd 0 en t0 t1 t2 t3 clk turtle_tick
+* the analog top, with tick_ctrl's input pins as capacitors (the kit's tt Liberty: clk 11
+* dfrtp_1 CLK and dlclkp_1 CLK, run 2 dfrtp_1 RESET_B and and2_0 A, bias_ok and2_0 B); the logic
+* runs on this run's clk, run and bias_ok in Icarus, as its kit-cell netlist (benches/measure.py,
+* benches/logicreplay.py), and gives ready and clk_out
+xdut vdd 0 en t0 t1 t2 t3 clk run bias_ok turtle_tick_analog
+xpins 0 clk run bias_ok tick_ctrl_pins
 
 * trim code 8 through pin resistance
 rt0 t0 0 10k
@@ -17,10 +25,7 @@ rt1 t1 0 10k
 rt2 t2 0 10k
 rt3 t3 tie 10k
 
-* clk_out drives a kit flip-flop's clock pin, on its own supply
-xff clk 0 0 0 tie tie q sky130_fd_sc_hd__dfxtp_1
-
-* en: high with the supply; armed at 2.2 ms, falls once clk is high; back at 2.255 ms;
+* en: high with the supply; armed at 2.2 ms, falls once nov's clk is high; back at 2.255 ms;
 * armed at 2.955 ms, falls once clk is low; 10 kohm and 1 pF give a 10 ns edge
 barm1 0 arm1 i = 1u * u(time - 2.2m) * u(v(clk) - 0.5 * v(tie)) * u(1 - v(arm1))
 carm1 arm1 0 1p
@@ -32,7 +37,7 @@ bensrc ensrc 0 v = v(tie) * (1 - u(v(arm1) - 0.5) + u(time - 2.255m)) * (1 - u(v
 ren ensrc en 10k
 cen en 0 1p
 
-.save v(vdd) v(en) v(clk) v(xdut.ring) v(xdut.phi1) v(xdut.phi2) i(vsup)
+.save v(vdd) v(en) v(clk) v(run) v(bias_ok) v(xdut.ring) v(xdut.phi1) v(xdut.phi2) i(vsup)
 
 .control
 set num_threads=1
@@ -40,13 +45,15 @@ tran 50n 3m 0 100n
 let vdd = v(vdd)
 let en = v(en)
 let clk = v(clk)
+let run = v(run)
+let bias_ok = v(bias_ok)
 let ring = v(xdut.ring)
 let phi1 = v(xdut.phi1)
 let phi2 = v(xdut.phi2)
 let idd = i(vsup)
 set wr_singlescale
 set wr_vecnames
-wrdata osc.dat vdd en clk ring phi1 phi2 idd
+wrdata osc.dat vdd en clk run bias_ok ring phi1 phi2 idd
 * cpu time of the analyses, for the simulation table
 rusage time
 .endc

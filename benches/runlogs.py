@@ -6,6 +6,7 @@ import re
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.IGNORECASE)
+CSPARAM = re.compile(r"^\s*\.csparam\s+(\w+)\s*=\s*(\S+)", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -53,13 +54,39 @@ def figures(path):
     return values
 
 
-def cost(path):
-    """Simulated time (s), CPU time of the analyses (s) and wall time (s) of one run."""
-    with open(os.path.join(path, "run.sp")) as handle:
-        simulated = sum(number(m.group(2)) for m in map(TRAN.match, handle) if m)
-    log = os.path.join(path, "run.log")
+def command_decks(folder):
+    """(bench, corner and deck, deck path, log path) of every deck that a command bench ran: a
+    run folder with command.log holding NAME.sp and NAME.log pairs (the model bench's)."""
+    spec = os.path.join(folder, "spec")
+    found = []
+    for bench in sorted(os.listdir(spec)) if os.path.isdir(spec) else []:
+        for root, _, files in sorted(os.walk(os.path.join(spec, bench))):
+            if "command.log" not in files or "run.sp" in files:
+                continue
+            corner = os.path.relpath(root, os.path.join(spec, bench))
+            for name in sorted(files):
+                stem, ext = os.path.splitext(name)
+                if ext == ".sp" and f"{stem}.log" in files:
+                    found.append((bench, f"{corner} {stem}", os.path.join(root, name), os.path.join(root, f"{stem}.log")))
+    return found
+
+
+def deck_cost(deck, log):
+    """Simulated time (s), CPU time of the analyses (s) and wall time (s) of one deck's run; a
+    tran's stop may be a .csparam of the deck ($&NAME)."""
+    with open(deck) as handle:
+        lines = handle.read().splitlines()
+    params = {m.group(1): m.group(2) for m in map(CSPARAM.match, lines) if m}
+    simulated = 0.0
+    for match in filter(None, map(TRAN.match, lines)):
+        stop = match.group(2)
+        if stop.startswith("$&"):
+            if stop[2:] not in params:
+                raise RunError(f"{deck}: tran stops at {stop}, which no .csparam sets")
+            stop = params[stop[2:]]
+        simulated += number(stop)
     if not os.path.exists(log):
-        raise RunError(f"{path} has no run.log")
+        raise RunError(f"{deck} has no log")
     cpu = None
     with open(log, errors="replace") as handle:
         for line in handle:
@@ -68,5 +95,11 @@ def cost(path):
                 cpu = float(match.group(1))
     if cpu is None:
         raise RunError(f"{log} has no analysis time")
-    wall = os.path.getmtime(log) - os.path.getmtime(os.path.join(path, "run.sp"))
-    return simulated, cpu, wall
+    return simulated, cpu, os.path.getmtime(log) - os.path.getmtime(deck)
+
+
+def cost(path):
+    """Simulated time (s), CPU time of the analyses (s) and wall time (s) of one run."""
+    if not os.path.exists(os.path.join(path, "run.log")):
+        raise RunError(f"{path} has no run.log")
+    return deck_cost(os.path.join(path, "run.sp"), os.path.join(path, "run.log"))

@@ -14,6 +14,7 @@ def main(argv):
         return 2
     try:
         rows = [(bench, corner, *runlogs.cost(path)) for bench, corner, path in runlogs.runs(argv[1])]
+        rows += [(bench, corner, *runlogs.deck_cost(deck, log)) for bench, corner, deck, log in runlogs.command_decks(argv[1])]
     except (runlogs.RunError, OSError) as error:
         print(f"simtime.py: {error}", file=sys.stderr)
         return 1

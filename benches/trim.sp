@@ -3,7 +3,7 @@ turtle-tick trim: frequency at each trim code 0 to 15, codes stepped inside one 
 * since the locked frequency is set by the core alone (see the mc bench).
 * code 0 for 0.85 ms from run at 10 us (the start-up at ss_cold included), then one code
 * each 0.3 ms; frequency over the last 5 whole cycles of each code, counted on the bench
-* clock's phase; best_err_pct from 100 kHz, min_step_pct between adjacent codes
+* clock's phase (f_codeN_khz); best_err_pct from 100 kHz, min_step_pct between adjacent codes
 
 .include ../blocks/bias.sp
 .include ../blocks/core.sp
@@ -12,6 +12,7 @@ turtle-tick trim: frequency at each trim code 0 to 15, codes stepped inside one 
 .include bench_clock.sp
 
 .include core_lock.sp
+vsup vdd 0 {vdd}
 
 * code bits through pin resistance
 vb0 b0 0 pulse(0 {vdd} 0.85m 10n 10n 0.3m 0.6m)
@@ -45,9 +46,23 @@ let best_err_pct = vecmin(err)
 let step = (f[1,15] - f[0,14]) / f[0,14] * 100
 let min_step_pct = vecmin(step)
 let f_code0_khz = f[0]
+let f_code1_khz = f[1]
+let f_code2_khz = f[2]
+let f_code3_khz = f[3]
+let f_code4_khz = f[4]
+let f_code5_khz = f[5]
+let f_code6_khz = f[6]
+let f_code7_khz = f[7]
 let f_code8_khz = f[8]
+let f_code9_khz = f[9]
+let f_code10_khz = f[10]
+let f_code11_khz = f[11]
+let f_code12_khz = f[12]
+let f_code13_khz = f[13]
+let f_code14_khz = f[14]
 let f_code15_khz = f[15]
-print f_code0_khz f_code8_khz f_code15_khz best_err_pct min_step_pct
+print f_code0_khz f_code1_khz f_code2_khz f_code3_khz f_code4_khz f_code5_khz f_code6_khz f_code7_khz f_code8_khz f_code9_khz f_code10_khz f_code11_khz f_code12_khz f_code13_khz f_code14_khz f_code15_khz
+print best_err_pct min_step_pct
 * cpu time of the analyses, for the simulation table
 rusage time
 .endc

@@ -6,20 +6,24 @@
 // en high starts the clock at once from the stopped state: run rises, the reference releases
 // bias_ok t_ok_us later, and clk's first rising edge comes t_first_us after en; clk then toggles
 // every 1/(2f). en low is taken only while clk is low, so the clock always stops low, as nov
-// does; run falls then and bias_ok with it. The defaults are tt figures of the transistor
-// circuit in the CI run of 26 December 2026 on the extracted core (osc: frequency and first
-// edge; trim: step; line and tempco at tt: kv, a1, a2; bias: bias_ok); a fit at each corner
-// from block runs is still to come.
+// does; run falls then and bias_ok with it. The clock runs at its final frequency from its first
+// edge: the transistor circuit's start from the preset (up to 40 % off, locked within 35
+// cycles) is not modelled, so ready's time from en differs by up to a few percent (cycles agree).
+//
+// make model (benches/model.py) fits every parameter at each corner from block runs (core and
+// bias locked to a bench clock at codes 4, 8 and 12, at 1.62 and 1.98 V and at 0, 27 and 70 C;
+// the analog top's start-up for t_first and t_ok) and prints them; the defaults are its tt fit
+// in run P (make model of 26 December 2026).
 `timescale 1ns / 1ps
 module turtle_tick_model #(
-    parameter real F_CORNER_KHZ = 99.49,  // code 8, 1.8 V, 27 C
-    parameter real S1 = 0.0360,           // trim: relative step a code
-    parameter real S2 = 0.0,              // trim: curvature
-    parameter real KV = 1.5e-3,           // supply: relative change a volt
-    parameter real A1 = 7.1e-5,           // temperature: relative change a kelvin
-    parameter real A2 = -3.8e-6,          // temperature: curvature a kelvin squared
-    parameter real T_FIRST_US = 23.0,     // en to clk's first rising edge
-    parameter real T_OK_US = 32.5         // run to bias_ok
+    parameter real F_CORNER_KHZ = 100.21,  // code 8, 1.8 V, 27 C
+    parameter real S1 = 0.03655,          // trim: relative step a code
+    parameter real S2 = 6.57e-4,          // trim: curvature
+    parameter real KV = -1.50e-3,         // supply: relative change a volt
+    parameter real A1 = 6.64e-5,          // temperature: relative change a kelvin
+    parameter real A2 = -4.36e-6,         // temperature: curvature a kelvin squared
+    parameter real T_FIRST_US = 23.87,    // en to clk's first rising edge
+    parameter real T_OK_US = 35.23        // en to bias_ok
 ) (
     input  logic       en,
     input  logic [3:0] trim,
@@ -39,7 +43,9 @@ module turtle_tick_model #(
            * (1.0 + A1 * dt + A2 * dt * dt);
   endfunction
 
+  // the outputs leave x 1 ps after time 0, so that logic waiting on their edges sees them fall
   initial begin
+    #0.001;
     clk = 1'b0;
     run = 1'b0;
     bias_ok = 1'b0;

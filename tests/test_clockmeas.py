@@ -178,6 +178,14 @@ def test_loop_sign_swap_is_not_a_margin():
     assert abs(margin - exact_margin(2000.0, 6000.0)[1]) > 90
 
 
+def test_loop_phase_known_answer():
+    # T = (wc/s) / (1 + s/wp): -90 deg less atan(f/fp) at each tone
+    time, x, y = loop_signals(2000.0, 6000.0)
+    phase = cm.loop_phase(cm.return_ratio(time, x, y, TONES, 0.8e-3, 2.8e-3))
+    exact = [-90 - math.degrees(math.atan(f / 6000.0)) for f in TONES]
+    assert phase == pytest.approx(exact, abs=1.5)
+
+
 def test_loop_without_crossing_fails():
     time, x, y = loop_signals(100.0, 6000.0)
     with pytest.raises(cm.MeasureError):
@@ -382,3 +390,103 @@ def test_gap_bound_without_edges_fails():
     time = np.arange(0, 1e-6, 1e-9)
     with pytest.raises(cm.MeasureError):
         gap_bound_of(time, np.zeros_like(time), np.zeros_like(time))
+
+
+# ---- tick_ctrl's outputs: ready's cycle, clk_out's first cycle, runts, stop ----------------
+
+
+def logic_start(t_en=100e-6, first=23e-6, ready_at=48, gate_at=49, delay=0.4e-9, stop=0.7e-3):
+    """Edges of one start: clk from first after en (10 us, 5 us high), sampled and cut at half of
+    1.8 V; ready rising delay after clk's edge ready_at; clk_out, clk delayed by 0.3 ns, passing
+    clk's pulses from edge gate_at on. Returns clk's rise and fall, ready's rise, clk_out's rise
+    and fall."""
+    time, clk = square(10e-6, 5e-6, stop, phase=t_en + first)
+    clk_rise, clk_fall = cm.crossings(time, clk, 0.9, True), cm.crossings(time, clk, 0.9, False)
+    ready = np.array([clk_rise[ready_at] + delay])
+    time, late = square(10e-6, 5e-6, stop, phase=t_en + first + 0.3e-9)
+    gated = np.where(time >= clk_rise[gate_at] - 1e-9, late, 0.0)
+    return clk_rise, clk_fall, ready, cm.crossings(time, gated, 0.9, True), cm.crossings(time, gated, 0.9, False)
+
+
+def test_start_cycles_known_answer():
+    clk, _, ready, gated, _ = logic_start()
+    ready_cycle, gate_cycle, ready_after = cm.start_cycles(clk, 100e-6, ready, gated)
+    assert (ready_cycle, gate_cycle) == (48, 49)
+    assert ready_after == pytest.approx(23e-6 + 480e-6 + 0.5e-9 + 0.4e-9, abs=1e-10)
+
+
+def test_start_cycles_counts_from_the_first_edge_after_en():
+    # en 1 ns before a clk edge: that edge is cycle 0; en 1 ns after it: the next one is
+    clk, _, ready, gated, _ = logic_start(first=1e-9)
+    assert cm.start_cycles(clk, 100e-6, ready, gated)[:2] == (48, 49)
+    assert cm.start_cycles(clk, 100e-6 + 2e-9, ready, gated)[:2] == (47, 48)
+
+
+def test_start_cycles_ready_just_before_its_edge_and_the_gate_one_late():
+    # ready 1 ns before edge 49 belongs to cycle 48; clk_out opening one edge later is cycle 50
+    clk, _, ready, gated, _ = logic_start(ready_at=49, delay=-1e-9, gate_at=50)
+    assert cm.start_cycles(clk, 100e-6, ready, gated)[:2] == (48, 50)
+
+
+def test_start_cycles_falling_edges_are_not_rising_ones():
+    # falling edges given for the rising ones, of clk_out or of clk, put clk_out's first edge
+    # half a period off every clk edge
+    clk, clk_fall, ready, gated, gated_fall = logic_start()
+    with pytest.raises(cm.MeasureError):
+        cm.start_cycles(clk, 100e-6, ready, gated_fall)
+    with pytest.raises(cm.MeasureError):
+        cm.start_cycles(clk_fall, 100e-6, ready, gated)
+
+
+def test_start_cycles_missing_or_garbled_edges_fail():
+    clk, _, ready, gated, _ = logic_start()
+    with pytest.raises(cm.MeasureError):
+        cm.start_cycles(clk, 100e-6, [], gated)  # ready never rises
+    with pytest.raises(cm.MeasureError):
+        cm.start_cycles(clk, 100e-6, ready, [])  # clk_out never rises
+    with pytest.raises(cm.MeasureError):
+        cm.start_cycles(clk, 100e-6, ready, gated, stop=ready[0] - 1e-6)  # ready after the window
+    with pytest.raises(cm.MeasureError):
+        cm.start_cycles(clk, 100e-6, [110e-6], gated)  # ready before clk's first edge
+    with pytest.raises(cm.MeasureError):
+        cm.start_cycles([], 100e-6, ready, gated)
+    with pytest.raises(cm.MeasureError):
+        cm.start_cycles(clk[::-1], 100e-6, ready, gated)  # not in order
+    with pytest.raises(cm.MeasureError):
+        cm.start_cycles(clk, 100e-6, [np.nan], gated)
+    with pytest.raises(cm.MeasureError):
+        cm.start_cycles(clk, 100e-6, ready, ["x"])
+
+
+def test_runt_pulses_known_answer():
+    # clk high 0 to 5 us of each 10 us; clk_out 0.3 ns behind it: a whole pulse, one cut at 60 %,
+    # one 2 us late, pulses of 85 % and 79 %, and one that rises while clk is low
+    d = 0.3e-9
+    clk_rise = np.arange(6) * 10e-6
+    clk_fall = clk_rise + 5e-6
+    rise = np.array([0, 10e-6, 22e-6, 30e-6, 40e-6, 57e-6]) + d
+    fall = np.array([5e-6, 13e-6, 25e-6, 34.25e-6, 43.95e-6, 58e-6]) + d
+    assert cm.runt_pulses(rise, fall, clk_rise, clk_fall, 0, 60e-6) == 4
+    assert cm.runt_pulses(rise[[0, 3]], fall[[0, 3]], clk_rise, clk_fall, 0, 60e-6) == 0
+    # a gated pulse crossing the level 0.1 ns before clk does (a slow clk edge) is whole
+    assert cm.runt_pulses([10e-6 - 0.1e-9], [15e-6], clk_rise, clk_fall, 0, 60e-6) == 0
+    # a pulse cut by the window's end is not counted
+    assert cm.runt_pulses(rise[:2], fall[:2], clk_rise, clk_fall, 0, 12e-6) == 0
+
+
+def test_runt_pulses_of_a_whole_gated_clock_and_edges_swapped():
+    clk, clk_fall, _, gated, gated_fall = logic_start()
+    assert cm.runt_pulses(gated, gated_fall, clk, clk_fall, 0, 0.7e-3) == 0
+    # clk's edges swapped: every pulse rises while clk is low
+    assert cm.runt_pulses(gated, gated_fall, clk_fall, clk, 0, 0.7e-3) == len(gated_fall)
+    # clk_out's edges swapped: every pulse lies in clk's low phase
+    assert cm.runt_pulses(gated_fall, gated, clk, clk_fall, 0, 0.7e-3) == len(gated_fall) - 1
+
+
+def test_runt_pulses_garbled_edges_fail():
+    clk_rise = np.arange(6) * 10e-6
+    with pytest.raises(cm.MeasureError):
+        cm.runt_pulses([1e-6], [4e-6], clk_rise, [], 0, 60e-6)  # clk never falls
+    with pytest.raises(cm.MeasureError):
+        cm.runt_pulses([1e-6, 0.5e-6], [4e-6], clk_rise, clk_rise + 5e-6, 0, 60e-6)
+

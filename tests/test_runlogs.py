@@ -48,6 +48,24 @@ def test_missing_or_garbled_runs_fail(tmp_path):
         runlogs.cost(str(path))
 
 
+def test_command_decks_with_a_csparam_stop(tmp_path):
+    path = tmp_path / "spec" / "model" / "tt"
+    path.mkdir(parents=True)
+    (path / "command.log").write_text("freq_err_pct = 0.4\n")
+    (path / "fit.sp").write_text("t\n.csparam tstop = 2.4e-3\n.control\ntran 100n $&tstop 0 200n\n.endc\n")
+    (path / "fit.log").write_text("Total analysis time (seconds) = 84\n")
+    (path / "top.sp").write_text("t\n.control\ntran 50n 0.9m 0 100n\n.endc\n")
+    (path / "top.log").write_text("Total analysis time (seconds) = 300\n")
+    (path / "model_tb.log").write_text("en 10000\n")
+    decks = runlogs.command_decks(str(tmp_path))
+    assert [(bench, corner) for bench, corner, _, _ in decks] == [("model", "tt fit"), ("model", "tt top")]
+    assert runlogs.deck_cost(decks[0][2], decks[0][3])[:2] == pytest.approx((2.4e-3, 84))
+    assert runlogs.deck_cost(decks[1][2], decks[1][3])[:2] == pytest.approx((0.9e-3, 300))
+    (path / "fit.sp").write_text("t\n.control\ntran 100n $&tstop 0 200n\n.endc\n")
+    with pytest.raises(runlogs.RunError):
+        runlogs.deck_cost(decks[0][2], decks[0][3])
+
+
 def test_corners_table_marks_missing_figures(tmp_path):
     make_run(tmp_path, "short", "ss_162_0", ".tran 50n 0.7m\n", "", post="freq_khz = 81.5\nidd_ua = 0.3\n")
     make_run(tmp_path, "bias", "ff_198_70", ".tran 0.1u 1.2m\n", "settle_us = 12\n")

@@ -1,21 +1,21 @@
 // tb_tick_ctrl: tick_ctrl driven by turtle_tick_model (clk, run, bias_ok), self-checking.
 //
-// Cycles are counted as in the logic's own terms: the release is the clk rising edge on which
-// the synchroniser lets go of reset (the 2nd rising edge with run and bias_ok both high), and
-// "the 46th edge after the release" does not count the release itself. Cycles from en count the
-// first clk rising edge after en as cycle 0.
+// Cycles count from run's rise on tick_ctrl's input (from en, as the model raises run with en):
+// the first clk rising edge after it is cycle 0. "The third edge after bias_ok" is the third clk
+// rising edge with run and bias_ok both high.
 //
 // What the design must do, case by case:
-//   enable          ready rises on the 46th clk rising edge after the release; clk_out's first
+//   enable          ready rises on cycle 48 (bias_ok is up two cycles in); clk_out's first
 //                   rising edge comes by cycle 50 from en; clk_out then passes every clk pulse.
 //   disable         en falls with clk high, and again with clk low: the clock stops low, clk_out
 //                   stops low, ready is low once run falls, and nothing moves afterwards.
 //   re-enable       from the stopped state, at trim code 15 (the fastest clock): the count starts
-//                   from zero again, ready again on the 46th edge after the release.
-//   mid-count       bias_ok dips low for 1 us with clk high, then run with clk low, while the
-//                   counter runs: ready stays low and the count restarts, ready on the 46th edge
-//                   after the new release. Then bias_ok dips with clk high after ready: ready falls
-//                   at once, the clk_out pulse under way ends with clk's, and the count restarts.
+//                   from zero again, ready again on cycle 48.
+//   mid-count       bias_ok dips low for 1 us with clk high on cycle 20: the count runs on and
+//                   ready rises on cycle 48. Then run dips with clk low on cycle 46: the count
+//                   restarts, ready on cycle 48 counted from run's return. Then bias_ok dips with
+//                   clk high after ready: ready falls at once, the clk_out pulse under way ends
+//                   with clk's, and ready rises again on the third edge after bias_ok returns.
 //                   The dips are the bench's, on tick_ctrl's inputs; the model runs on.
 //   en low glitch   en low for 100 ns just after a clk rising edge, with ready high: the model
 //                   takes en only at the end of clk's low phase, so the glitch is gone by then and
@@ -25,19 +25,20 @@
 //                   must stay low, and a later enable must count from zero as at the first one.
 // Throughout: every clk_out high pulse is a whole clk high pulse (it rises with a clk rising edge
 // and falls with the following clk falling edge), clk_out rises only while ready is high, ready
-// rises only on the 46th edge after a release, falls only while run or bias_ok is low and is low
-// at once when either falls, and neither output is ever x or z.
+// rises only on the first edge that is both cycle 48 or later and the third edge after bias_ok or
+// later, falls only while run or bias_ok is low and is low at once when either falls, and neither
+// output is ever x or z.
 //
 // Each failed check prints a line starting with FAIL; the last line is "failures = N".
 `timescale 1ns / 1ps
 `default_nettype none
 
 module tb_tick_ctrl;
-  localparam int unsigned SYNC_EDGES = 2;      // rising edges from run & bias_ok high to release
-  localparam int unsigned READY_AT = 46;       // ready on this edge after the release
+  localparam int unsigned READY_AT = 48;       // ready on this cycle from run's rise
+  localparam int unsigned OK_EDGES = 3;        // at the earliest on this edge after bias_ok
   localparam int unsigned OUT_BY_CYCLE = 50;   // clk_out's first rise by this cycle from en
-  localparam real START_LIMIT = 1.5e6;  // to ready: twice 23 us + 51 cycles of 14.1 us (code 0)
-  localparam real EDGE_LIMIT = 40.0e3;   // a clk edge, or run low after en: 23 us, or a period
+  localparam real START_LIMIT = 1.5e6;  // to ready: twice 24 us + 51 cycles of 14.1 us (code 0)
+  localparam real EDGE_LIMIT = 40.0e3;   // a clk edge, or run low after en: 24 us, or a period
   localparam real QUIET = 100.0e3;       // watched for stray edges once stopped
   localparam real DIP = 1.0e3;           // mid-count dip of run or bias_ok
   localparam real GLITCH = 100.0;        // en glitches
@@ -75,6 +76,7 @@ module tb_tick_ctrl;
 
   int unsigned n_clk = 0;        // clk rising edges
   int unsigned n_fall = 0;       // clk falling edges
+  int unsigned n_run = 0;        // clk rising edges since run last rose (cycle n_run - 1)
   int unsigned n_hi = 0;         // clk rising edges since run & bias_ok last rose
   int unsigned n_out = 0;        // clk_out rising edges
   int unsigned n_bias_rise = 0;  // bias_ok rising edges (tick_ctrl's input)
@@ -108,6 +110,8 @@ module tb_tick_ctrl;
     t_clk_rise = $realtime;
     if (arst_n) n_hi++;
     else n_hi = 0;
+    if (run) n_run++;
+    else n_run = 0;
   end
 
   always @(negedge clk) begin
@@ -116,6 +120,7 @@ module tb_tick_ctrl;
   end
 
   always @(negedge arst_n) n_hi = 0;
+  always @(negedge run) n_run = 0;
 
   always @(posedge bias_ok) n_bias_rise++;
 
@@ -150,15 +155,15 @@ module tb_tick_ctrl;
       if (clk_out !== 1'b0) fail("clk_out stayed high after clk fell");
     end
 
-  // ready rises on the 46th edge after the release, i.e. the 48th with run & bias_ok high
+  // ready rises on the first edge that is cycle 48 or later and the third after bias_ok or later
   always @(posedge ready)
     if (armed) begin
       ready_rise_clk = n_clk;
       n_ready_rise++;
       if (t_clk_rise != $realtime) fail("ready rose away from a clk rising edge");
-      else if (n_hi != SYNC_EDGES + READY_AT)
-        fail($sformatf("ready rose %0d clk rising edges after the release, not %0d",
-                       int'(n_hi) - int'(SYNC_EDGES), READY_AT));
+      else if (n_run < READY_AT + 1 || n_hi < OK_EDGES || (n_run != READY_AT + 1 && n_hi != OK_EDGES))
+        fail($sformatf("ready rose on cycle %0d, edge %0d after bias_ok, not on the first edge from cycle %0d and edge %0d",
+                       int'(n_run) - 1, n_hi, READY_AT, OK_EDGES));
     end
 
   always @(negedge ready)
@@ -223,7 +228,7 @@ module tb_tick_ctrl;
     if (n_ready_fall != f0 || ready !== 1'b1) fail("ready did not stay high");
   endtask
 
-  // en high from the stopped state: ready on the 46th edge after the release, clk_out by cycle 50
+  // en high from the stopped state: ready on cycle 48, clk_out by cycle 50
   task automatic enable_case(input string name, input logic [3:0] code);
     int unsigned c0;
     bit seen;
@@ -274,7 +279,7 @@ module tb_tick_ctrl;
     end
   endtask
 
-  // a dip of run or bias_ok (which = 1: run) on tick_ctrl's inputs, k edges after the release,
+  // a dip of run or bias_ok (which = 1: run) on tick_ctrl's inputs on cycle k from run's rise,
   // 1 us into a clk high or low phase; ready must be low during it, and clk_out keep its level
   // within the phase. Returns n_clk at the dip's end.
   task automatic dip(input bit which, input int unsigned k, input bit clk_high,
@@ -282,10 +287,9 @@ module tb_tick_ctrl;
     realtime t0;
     bit out_before;
     t0 = $realtime;
-    while (n_hi < SYNC_EDGES + k && $realtime - t0 < START_LIMIT) #100;
-    if (n_hi != SYNC_EDGES + k)
-      fail($sformatf("the dip was due %0d edges after the release, but came at %0d",
-                     k, int'(n_hi) - int'(SYNC_EDGES)));
+    while (n_run < k + 1 && $realtime - t0 < START_LIMIT) #100;
+    if (n_run != k + 1)
+      fail($sformatf("the dip was due on cycle %0d, but came on cycle %0d", k, int'(n_run) - 1));
     if (!clk_high) next_edge(1'b0);
     #1000;
     out_before = clk_out;
@@ -301,15 +305,14 @@ module tb_tick_ctrl;
     c_end = n_clk;
   endtask
 
-  // after a dip ending at n_clk = c_end, ready rises on the 48th edge: 2 to the release, 46 counted
-  task automatic check_restart(input int unsigned c_end);
+  // after a dip ending at n_clk = c_end, ready rises on clk edge `edges` after it
+  task automatic check_restart(input int unsigned c_end, input int unsigned edges);
     bit seen;
     wait_ready(START_LIMIT, seen);
     if (!seen) fail("ready did not rise again after the dip");
     else if (ready_rise_clk <= c_end) fail("ready high after the dip without rising again");
-    else if (ready_rise_clk - c_end != SYNC_EDGES + READY_AT)
-      fail($sformatf("after the dip ready rose on clk edge %0d, not %0d (%0d, then %0d counted)",
-                     ready_rise_clk - c_end, SYNC_EDGES + READY_AT, SYNC_EDGES, READY_AT));
+    else if (ready_rise_clk - c_end != edges)
+      fail($sformatf("after the dip ready rose on clk edge %0d, not %0d", ready_rise_clk - c_end, edges));
     else
       $display("[%s] ready again on clk edge %0d after the dip", case_name, ready_rise_clk - c_end);
   endtask
@@ -327,22 +330,28 @@ module tb_tick_ctrl;
     enable_case("re-enable at code 15", 4'd15);
     disable_case("disable with clk low", 1'b0);
 
-    // bias_ok dips 20 edges after the release with clk high, then run two edges short of ready
-    // after the new release with clk low: ready stays low throughout and rises 48 edges after
-    // the second dip
+    // bias_ok dips on cycle 20 with clk high: the count runs on, ready on cycle 48; then run
+    // dips on cycle 46 with clk low: ready stays low and rises on cycle 48 from run's return,
+    // the 49th edge after the dip
     case_name = "mid-count reset";
     trim = 4'd8;
     en = 1'b1;
     r0 = n_ready_rise;
     dip(1'b0, 20, 1'b1, c_end);
+    check_restart(c_end, READY_AT - 20);
+    disable_case("disable with clk low", 1'b0);
+    case_name = "mid-count reset";
+    en = 1'b1;
+    r0 = n_ready_rise;
     dip(1'b1, READY_AT - 2, 1'b0, c_end);
-    if (n_ready_rise != r0) fail("ready rose between the dips");
-    check_restart(c_end);
+    if (n_ready_rise != r0) fail("ready rose before run's dip ended");
+    check_restart(c_end, READY_AT + 1);
 
-    // bias_ok dips with clk high after ready: ready falls at once, the pulse under way ends whole
+    // bias_ok dips with clk high after ready: ready falls at once, the pulse under way ends whole,
+    // and ready rises again on the third edge after bias_ok returns
     case_name = "reset after ready";
     dip(1'b0, READY_AT + 5, 1'b1, c_end);
-    check_restart(c_end);
+    check_restart(c_end, OK_EDGES);
     check_pass(5);
 
     case_name = "en low glitch";
@@ -362,7 +371,7 @@ module tb_tick_ctrl;
     en = 1'b1;
     #(GLITCH);
     en = 1'b0;
-    #(60.0e3);  // past the model's first-edge (23 us) and bias_ok (32.5 us) times
+    #(60.0e3);  // past the model's first-edge (23.9 us) and bias_ok (35.2 us) times
     if (n_clk != c0) fail($sformatf("clk rose %0d times after a 100 ns glitch on en", n_clk - c0));
     if (n_bias_rise != b0) fail("bias_ok rose after a 100 ns glitch on en");
     if (n_out != o0 || clk_out !== 1'b0) fail("clk_out moved after a 100 ns glitch on en");

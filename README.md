@@ -96,19 +96,30 @@ LVS). docs/core_layout.png is written by `make layout-png` (layout/png.py).
 
 ## Logic and model
 
-rtl/tick_ctrl.sv holds the logic in reset while run or bias_ok is low, releases it through two
-flops on clk, raises ready on the 46th clk edge after the release and opens clk_out through the
-kit's clock gate (sky130_fd_sc_hd__dlclkp_1). Counted from en, with the model's timing (clk's
-first edge 23 us and bias_ok 32.5 us after en), ready rises at cycle 48 at code 8 and 49 at
-code 15, and clk_out's first edge comes at cycle 49 and 50. The bench around the model
-(tests/logic/tb_tick_ctrl.sv: enable, disable at each clock level, re-enable at code 15, reset
-in mid-count and after ready, glitches on en) counts 0 failures, and the reset test 0 unknown
-outputs; the stock flow routes it with no violation, setup slack 7897 ns and hold slack
-0.095 ns at the slow and fast corners with a 5 % derate (run I; two earlier single runs of the
-flow read 0.109 and 0.095 ns of hold slack, so the flow's figure moves by up to 0.014 ns). The top level does not hold the
-logic yet (listed). model/turtle_tick_model.sv is the real-number model, f = f_corner r(code)
-(1 + kv (vdd - 1.8)) (1 + a1 (T - 27) + a2 (T - 27)^2), with run G's tt figures as defaults; its
-fit at each corner is not built (listed).
+rtl/tick_ctrl.sv counts clk from run's rise (two flops on clk release the counter on cycle 1),
+synchronises bias_ok with two flops of its own, raises ready on cycle 48 from en (or on the
+third edge after bias_ok, if that is later) and opens clk_out through the kit's clock gate
+(sky130_fd_sc_hd__dlclkp_1), so clk_out's first whole pulse is cycle 49; ready falls at once
+while run or bias_ok is low. flow/cells.sh maps it onto kit cells with Yosys (27 cells,
+blocks/tick_ctrl.sp, generated), and the top level turtle_tick holds the analog top
+(turtle_tick_analog: bias, core, vco, nov) and those cells. As transistors the cells need
+solver steps under 5 ns at their clock edges, which the whole-circuit benches do not take
+(Design failures, tick_ctrl's kit cells clocked wrongly in the whole circuit), and the logic
+feeds nothing back into the analog blocks: so osc and the model bench simulate the analog top
+with tick_ctrl's input pins as capacitors, and replay its clk, run and bias_ok into the same
+kit-cell netlist in Icarus with the kit's Verilog models (benches/logicreplay.py). The bench
+around the model (tests/logic/tb_tick_ctrl.sv: enable, disable at each clock level, re-enable
+at code 15, dips of bias_ok and run in mid-count and after ready, glitches on en) counts
+failures, the reset test unknown outputs; the stock flow (flow/run.sh) routes the logic and
+reads its slack at the slow and fast corners with a 5 % derate.
+
+model/turtle_tick_model.sv is the real-number model, f = f_corner r(code) (1 + kv (vdd - 1.8))
+(1 + a1 (T - 27) + a2 (T - 27)^2), r(code) = 1 + s1 (code - 8) + s2 (code - 8)^2, with the
+first clk edge t_first and bias_ok t_ok after en. `make model` (benches/model.py, the model
+bench) fits it at each corner from block runs (core and bias locked to the bench clock at codes
+4, 8 and 12, at 1.62 and 1.98 V, at 0, 27 and 70 C; the analog top's start-up), runs it with
+tick_ctrl in Icarus at code 11, a code the fit skips, and compares it with the whole circuit at
+the same point: model.freq_err_pct. Its figures are in the datasheet (docs/datasheet.md).
 
 ## Pins
 

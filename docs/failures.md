@@ -314,3 +314,31 @@ on the 46th edge after the release, so ready rises at cycle 48 (49 at code 15) a
 first edge comes at cycle 49 (50). The same bench found the model raising bias_ok early after a
 start that was stopped again within 32.5 us (an earlier start's timer); each start now has its
 own number.
+
+## tick_ctrl's kit cells clocked wrongly in the whole circuit
+With tick_ctrl as sky130_fd_sc_hd cells (transistors, blocks/tick_ctrl.sp) in the top level, the
+model bench's whole circuit at tt raised ready at cycle 5 and pulsed it three times in 0.8 ms. A
+probe of the reset synchroniser showed its second flop taking its input on a falling clk edge
+(55.9 us) and losing it on the next rising one, and the counter's first bit changing 4 ns before
+a rising edge. clk itself was clean: it crossed its whole swing inside one 22 ns solver step and
+the cells' internal nodes, a few femtofarads each, do not bound the step (the divider's failure
+above, again). Every cell was right once the solver resolved the edges: a limit of 5 ns on the
+step (Gear), or trtol = 1 with CI's other settings, both gave the release on the second rising
+edge after bias_ok and a clean count; Gear at CI's 100 ns limit and bypass = 0 alone did not. A
+pair of dfrtp_1 alone, clocked by a 1 ns pulse source, shifted right at CI's settings. trtol = 1 costs 3.7
+times CI's settings over the first 150 us, too dear for the 3 ms osc bench at three corners.
+Fix: the benches that carry the logic run tick_ctrl's kit-cell netlist as logic beside the
+transistors (ngspice's d_cosim with Icarus and the kit's Verilog models of the same cells), and
+the model bench compares frequency on the analog top, which needs no logic.
+
+## ready at cycle 50 at ff_hot
+The model bench's Icarus run at ff_hot, with the start-up times of the transistor circuit there
+(clk's first edge 18.8 us and bias_ok 33.5 us after en) and code 11 (140 kHz), put ready at cycle
+50 and clk_out's first edge at cycle 51: bias_ok came after clk's third edge, and tick_ctrl,
+which counted 46 edges from its release by run and bias_ok, started counting that much later.
+Counted from the release, ready can only land on cycle 48 where bias_ok comes between clk's first
+and second edges. Fix: the counter counts from run's rise (its own two-flop synchroniser) and
+stops at its last value; bias_ok has a synchroniser of its own, and ready rises on cycle 48 once
+that has seen bias_ok (on the third edge after bias_ok if that is later). A dip of bias_ok alone
+now drops ready at once and raises it again on the third edge after bias_ok returns, where the
+first design restarted the count.
