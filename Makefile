@@ -93,9 +93,16 @@ logic:
 flow:
 	bash flow/run.sh
 
+# the two sign-off runs side by side (the core's DRC, LVS and extraction are mostly single
+# tools, which the whole IP's benches would otherwise wait for); each one's log is printed
+# whole, and either one's failure fails the target
 test: cells unit check-heads pex
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/core.toml
+	mkdir -p build
+	$(SIGNOFF) run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	  $(SIGNOFF) run $(CONFIG); status=$$?; \
+	  wait $$core; core_status=$$?; \
+	  echo "--- signoff run signoff/core.toml"; cat build/signoff_core.log; \
+	  test $$status -eq 0 && test $$core_status -eq 0
 
 # simulated, CPU and wall time of each run of the last sign-off run
 simtime:

@@ -5,14 +5,15 @@ signoff runs it as a command bench (cells bias, core, vco, nov) once a corner, i
 with the corner's header ($SIGNOFF_HEADER) and cells ($SIGNOFF_NETLIST):
   1. fit runs, benches/model_fit.sp: core and bias locked to the bench clock. At the corner's
      temperature: codes 4, 8 and 12 at the corner's supply, and code 8 at 1.62 and 1.98 V. At
-     the other two of 0, 27 and 70 C: codes 4 and 8 at the corner's supply.
+     the other two of 0, 27 and 70 C: code 8 at the corner's supply.
   2. the start-up run, benches/model_start.sp: the analog top from en at code 8 (60 us).
   3. the parameters (fit below): r(code) through codes 4, 8 and 12; kv from 1.62 and 1.98 V;
      a1 and a2 through the three temperatures; f_corner at code 8, 1.8 V and 27 C from those;
      t_first and t_ok from the start-up run.
   4. the model with those parameters and tick_ctrl's RTL in Icarus (benches/model_tb.sv), and
   5. the whole circuit (benches/model_top.sp: the analog blocks as transistors; tick_ctrl's kit
-     cells in Icarus on its clk, run and bias_ok, benches/logicreplay.py), both at code 11 (a
+     cells in Icarus on its clk, run and bias_ok, benches/logicreplay.py), which runs beside the
+     block runs (two ngspice runs at a time, each in a folder of its own), both at code 11 (a
      code the fit skips) at the corner's supply and temperature, en at 10 us. Both are measured
      alike: the frequency over clk cycles 50 to 70 from en, clk's first edge, ready's rise (in us
      and in clk cycles) and clk_out's first edge.
@@ -38,10 +39,10 @@ FIT_CODES = (4, 8, 12)           # model_fit.sp's codes
 FIT_SUPPLIES = (1.62, 1.98)      # model_fit.sp's supply steps at code 8
 POINT_CODE = 11                  # the comparison's code, which the fit skips
 EN_US = 10.0                     # en's rise in model_start.sp, model_top.sp and model_tb.sv
-STOP_US = 900.0                  # model_top.sp's end: cycle 70 at code 11 at ss_cold (91 kHz) with room
+TOP_STOP = 0.9e-3                # s, model_top.sp's end: cycle 71 from en needs 0.82 ms at ss_cold
 WINDOW = (50, 70)                # clk cycles from en over which the frequency is taken
-FULL_STOP = 2.4e-3               # model_fit.sp with every code and supply
-SHORT_STOP = 1.25e-3             # model_fit.sp with codes 4 and 8 only
+FULL = (0.8e-3, 1.25e-3, 2.4e-3)   # model_fit.sp's t48, t8end, tstop with every code and supply
+SHORT = (0.0, 0.7e-3, 0.7e-3)      # the same with code 8 alone
 
 
 class ModelError(Exception):
@@ -225,31 +226,39 @@ def compose(deck, header, cells, temp, extra, kit):
     return "\n".join(lines[:end[-1]] + cards + lines[end[-1]:]) + "\n"
 
 
-def ngspice(folder, name, text):
-    """Runs one deck in folder; its log's text."""
-    deck, log = os.path.join(folder, f"{name}.sp"), os.path.join(folder, f"{name}.log")
+def launch(folder, name, text):
+    """Starts one deck in a run folder of its own, folder/name; (process, its folder, its log)."""
+    own = os.path.join(folder, name)
+    os.makedirs(own, exist_ok=True)
+    deck, log = os.path.join(own, f"{name}.sp"), os.path.join(own, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(text)
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=own, stdout=handle, stderr=subprocess.STDOUT)
+    return process, own, log
+
+
+def collect(process, own, log):
+    """Waits for a deck started by launch; its log's text, or an error for a failed run."""
+    code = process.wait()
     with open(log) as handle:
         out = handle.read()
-    if done.returncode != 0:
-        raise ModelError(f"ngspice {name} exited {done.returncode}; see {log}")
+    if code != 0:
+        raise ModelError(f"ngspice exited {code}; see {log}")
     errors = [line for line in out.splitlines() if re.match(r"^\s*error", line, re.I)]
     if errors:
-        raise ModelError(f"ngspice {name}: {errors[0]}; see {log}")
+        raise ModelError(f"ngspice: {errors[0]}; see {log}")
     return out
 
 
-def icarus(folder, params, vdd, temp):
+def icarus(folder, params, vdd, temp, stop_us):
     kit = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
     sources = [f"{kit}/primitives.v", f"{kit}/sky130_fd_sc_hd.v", os.path.join(ROOT, "rtl/tick_ctrl.sv"),
                os.path.join(ROOT, "model/turtle_tick_model.sv"), os.path.join(ROOT, "benches/model_tb.sv")]
     values = {"F_CORNER_KHZ": params["f_corner_khz"], "S1": params["s1"], "S2": params["s2"],
               "KV": params["kv"], "A1": params["a1"], "A2": params["a2"],
               "T_FIRST_US": params["t_first_us"], "T_OK_US": params["t_ok_us"],
-              "CODE": POINT_CODE, "VDD": vdd, "TEMP": temp, "EN_US": EN_US, "STOP_US": STOP_US}
+              "CODE": POINT_CODE, "VDD": vdd, "TEMP": temp, "EN_US": EN_US, "STOP_US": stop_us}
     image = os.path.join(folder, "model_tb.vvp")
     command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "model_tb", "-o", image,
                *(f"-Pmodel_tb.{key}={value!r}" for key, value in values.items()), *sources]
@@ -264,24 +273,18 @@ def icarus(folder, params, vdd, temp):
     return done.stdout
 
 
-def main():
-    try:
-        header, cells, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        raise ModelError(f"the sign-off environment is missing or unreadable: {error}") from error
-    kit = kit_cells()
+def block_runs(run, folder, vdd, temp):
+    """The fit's block runs and the start-up run, one after another; the model's parameters."""
+    # 1. fit runs: every code and supply at the corner's temperature, code 8 elsewhere
+    def timing(t48, t8end, tstop):
+        return [f".param t48 = {t48}", f".csparam t48 = {t48}", f".csparam t8end = {t8end}", f".csparam tstop = {tstop}"]
 
-    def run(deck, name, at, extra=()):
-        return ngspice(folder, name, compose(deck, header, cells, at, extra, kit))
-
-    # 1. fit runs: every code and supply at the corner's temperature, codes 4 and 8 elsewhere
-    log = run("model_fit.sp", "fit", temp, [f".csparam tstop = {FULL_STOP}"])
+    log = run("model_fit.sp", "fit", temp, timing(*FULL))
     main_fit = read_prints(log, ["fit_f4_khz", "fit_f8_khz", "fit_f8lo_khz", "fit_f8hi_khz", "fit_f12_khz"])
     temps = {temp: main_fit["fit_f8_khz"]}
     for other in FIT_TEMPS:
         if other not in temps:
-            log = run("model_fit.sp", f"fit_{other:g}", other, [f".csparam tstop = {SHORT_STOP}"])
+            log = run("model_fit.sp", f"fit_{other:g}", other, timing(*SHORT))
             temps[other] = read_prints(log, ["fit_f8_khz"])["fit_f8_khz"]
     codes = {4: main_fit["fit_f4_khz"], 8: main_fit["fit_f8_khz"], 12: main_fit["fit_f12_khz"]}
     supplies = {1.62: main_fit["fit_f8lo_khz"], 1.98: main_fit["fit_f8hi_khz"]}
@@ -289,7 +292,7 @@ def main():
 
     # 2. the start-up run: clk's first edge and bias_ok, from en
     run("model_start.sp", "start", temp)
-    data = cm.read_wrdata(os.path.join(folder, "start.dat"))
+    data = cm.read_wrdata(os.path.join(folder, "start", "start.dat"))
     time, level = cm.column(data, "time"), 0.5 * vdd
     t_en = cm.crossings(time, cm.column(data, "en"), level, True)
     clk = cm.crossings(time, cm.column(data, "clk"), level, True)
@@ -299,15 +302,43 @@ def main():
     params["t_first_us"] = float(clk[clk > t_en[0]][0] - t_en[0]) * 1e6
     params["t_ok_us"] = float(ok[ok > t_en[0]][0] - t_en[0]) * 1e6
 
-    # 3. the model (with tick_ctrl's RTL) in Icarus and the whole analog circuit, at code 11
-    events = icarus_events(icarus(folder, params, vdd, temp))
+    return params
+
+
+def main():
+    try:
+        header, cells, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise ModelError(f"the sign-off environment is missing or unreadable: {error}") from error
+    kit = kit_cells()
+
+    def start(deck, name, at, extra=()):
+        return launch(folder, name, compose(deck, header, cells, at, extra, kit))
+
+    def run(deck, name, at, extra=()):
+        return collect(*start(deck, name, at, extra))
+
+    # the whole circuit at code 11 runs beside the block runs (two runs at a time), as it needs
+    # nothing from them: to TOP_STOP, past cycle 71 from en at the slowest corner
+    top = start("model_top.sp", "top", temp, [f".csparam tstop = {TOP_STOP}"])
+    try:
+        params = block_runs(run, folder, vdd, temp)
+    except BaseException:
+        top[0].kill()
+        top[0].wait()
+        raise
+
+    # 3. the model (with tick_ctrl's RTL) in Icarus, to the whole circuit's end, and the whole
+    # circuit, both at code 11
+    expected = model_khz(params, POINT_CODE, vdd, temp)
+    events = icarus_events(icarus(folder, params, vdd, temp, TOP_STOP * 1e6))
     model = clock_figures(events["en"][0], events["clk"])
     logic = logic_figures(events["en"][0], events["clk"], events["ready"], events["clk_out"])
-    expected = model_khz(params, POINT_CODE, vdd, temp)
     if abs(model["freq_khz"] / expected - 1) > 1e-4:
         raise ModelError(f"Icarus ran the model at {model['freq_khz']} kHz, its equation gives {expected}")
-    run("model_top.sp", "top", temp)
-    events = transistor_events(cm.read_wrdata(os.path.join(folder, "top.dat")), folder)
+    collect(*top)
+    events = transistor_events(cm.read_wrdata(os.path.join(folder, "top", "top.dat")), os.path.join(folder, "top"))
     circuit = clock_figures(events["en"][0], events["clk"])
     circuit_logic = logic_figures(events["en"][0], events["logic_clk"], events["ready"], events["clk_out"])
 

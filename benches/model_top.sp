@@ -1,5 +1,6 @@
 turtle-tick model compare: the whole circuit at trim code 11, a code the fit skips
-* benches/model.py puts the corner's header and the cells in front of this deck. The analog top
+* benches/model.py puts the corner's header, the cells and tstop (.csparam, 0.9 ms: past cycle 71
+* from en at ss_cold) in front of this deck. The analog top
 * (bias, core, vco, nov as transistors) with tick_ctrl's input pins as capacitors, as in the osc
 * bench, from the supply's 5 us ramp with en low; en rises at 10 us through 10 kohm and 1 pF;
 * code 11 through pin resistance. benches/model.py measures from top.dat, on nov's clock: the
@@ -25,7 +26,7 @@ cen en 0 1p
 
 .control
 set num_threads=1
-tran 50n 0.9m 0 100n
+tran 50n $&tstop 0 100n
 let vdd = v(vdd)
 let en = v(en)
 let clk = v(clk)

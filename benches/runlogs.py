@@ -22,8 +22,8 @@ def number(text):
     return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
 
 
-def runs(folder):
-    """(bench, corner, path) of every run folder that holds a deck."""
+def runs(folder, required=True):
+    """(bench, corner, path) of every run folder that holds a deck; none is an error if required."""
     spec = os.path.join(folder, "spec")
     if not os.path.isdir(spec):
         raise RunError(f"no run folders in {folder}")
@@ -35,7 +35,7 @@ def runs(folder):
         for root, _, files in sorted(os.walk(path)):
             if "run.sp" in files:
                 found.append((bench, os.path.relpath(root, path), root))
-    if not found:
+    if not found and required:
         raise RunError(f"no run folders in {folder}")
     return found
 
@@ -56,7 +56,8 @@ def figures(path):
 
 def command_decks(folder):
     """(bench, corner and deck, deck path, log path) of every deck that a command bench ran: a
-    run folder with command.log holding NAME.sp and NAME.log pairs (the model bench's)."""
+    run folder with command.log holding NAME.sp and NAME.log pairs, there or in folders of their
+    own below it (the model bench's)."""
     spec = os.path.join(folder, "spec")
     found = []
     for bench in sorted(os.listdir(spec)) if os.path.isdir(spec) else []:
@@ -64,10 +65,11 @@ def command_decks(folder):
             if "command.log" not in files or "run.sp" in files:
                 continue
             corner = os.path.relpath(root, os.path.join(spec, bench))
-            for name in sorted(files):
-                stem, ext = os.path.splitext(name)
-                if ext == ".sp" and f"{stem}.log" in files:
-                    found.append((bench, f"{corner} {stem}", os.path.join(root, name), os.path.join(root, f"{stem}.log")))
+            for inner, _, names in sorted(os.walk(root)):
+                for name in sorted(names):
+                    stem, ext = os.path.splitext(name)
+                    if ext == ".sp" and f"{stem}.log" in names:
+                        found.append((bench, f"{corner} {stem}", os.path.join(inner, name), os.path.join(inner, f"{stem}.log")))
     return found
 
 

@@ -13,8 +13,10 @@ def main(argv):
         print("usage: simtime.py FOLDER", file=sys.stderr)
         return 2
     try:
-        rows = [(bench, corner, *runlogs.cost(path)) for bench, corner, path in runlogs.runs(argv[1])]
+        rows = [(bench, corner, *runlogs.cost(path)) for bench, corner, path in runlogs.runs(argv[1], required=False)]
         rows += [(bench, corner, *runlogs.deck_cost(deck, log)) for bench, corner, deck, log in runlogs.command_decks(argv[1])]
+        if not rows:
+            raise runlogs.RunError(f"no run folders in {argv[1]}")
     except (runlogs.RunError, OSError) as error:
         print(f"simtime.py: {error}", file=sys.stderr)
         return 1

@@ -66,6 +66,17 @@ def test_command_decks_with_a_csparam_stop(tmp_path):
         runlogs.deck_cost(decks[0][2], decks[0][3])
 
 
+def test_command_decks_in_folders_of_their_own(tmp_path):
+    path = tmp_path / "spec" / "model" / "ss_cold"
+    (path / "top").mkdir(parents=True)
+    (path / "command.log").write_text("freq_err_pct = 0.8\n")
+    (path / "top" / "top.sp").write_text("t\n.csparam tstop = 9.0000e-04\n.control\ntran 50n $&tstop 0 100n\n.endc\n")
+    (path / "top" / "top.log").write_text("Total analysis time (seconds) = 200\n")
+    decks = runlogs.command_decks(str(tmp_path))
+    assert [(bench, corner) for bench, corner, _, _ in decks] == [("model", "ss_cold top")]
+    assert runlogs.deck_cost(decks[0][2], decks[0][3])[:2] == pytest.approx((0.9e-3, 200))
+
+
 def test_corners_table_marks_missing_figures(tmp_path):
     make_run(tmp_path, "short", "ss_162_0", ".tran 50n 0.7m\n", "", post="freq_khz = 81.5\nidd_ua = 0.3\n")
     make_run(tmp_path, "bias", "ff_198_70", ".tran 0.1u 1.2m\n", "settle_us = 12\n")

@@ -16,62 +16,47 @@ non-overlapping phases that switch Cs.
  en --->+--------------+ run ---------------+-------------------+------------------+
         | nov: latch   |                    |                   |                  |
  +------+--+ vbp,vbn  +v--------------------v--+  vctrl   +------v-----+  ring   +-+----------------+
- |  bias   +--------->| core = rcnet + ota      +--------->|    vco     +-------->| nov: /2, phi1/2 +-- clk_out
- | beta    | bias_ok  | R string, 16-tap mux,   |          | 5 starved  |  (2f)   | + clock buffer  |
- | mult.   +--------->| Cs, TG switches, OTA    |<---------+ stages     |         +-----------------+
- +---------+          +----------^--------------+ phi1, phi2 (both polarities)
-                        trim[3:0]
+ |  bias   +--------->| core = rcnet + ota      +--------->|    vco     +-------->| nov: /2, phi1/2 +-- clk --+
+ | beta    | bias_ok  | R string, 16-tap mux,   |          | 5 starved  |  (2f)   | + clock buffer  |         |
+ | mult.   +--------->| Cs, TG switches, OTA    |<---------+ stages     |         +-----------------+         |
+ +----+----+          +----------^--------------+ phi1, phi2 (both polarities)                              |
+      | bias_ok         trim[3:0]                                                 +-----------+             |
+      +-------------------------------------------------------------------------->| tick_ctrl |<------------+
+                                                                                  | (logic)   +--> clk_out, ready
+                                                                                  +-----------+
 ```
 
 ## Results
 
-Figures of the whole circuit with the core as drawn and extracted (Magic's netlist, couplings
-under 1 fF lumped to ground) and the other blocks as schematics (transistors with junction areas
-and estimated wire loads), at trim code 8 unless a row says otherwise. Run G is the CI run of 26
-December 2026 (`.ci/run` in a clean clone with an empty HOME: `signoff run
-signoff/turtle_tick.toml` with the options of signoff/turtle_tick.toml, trapezoidal, reltol =
-3.3e-4, chgtol = 1e-16, abstol = 1e-14; 2269 s on 8 cores); run I, the CI run that added the
-logic, gave every analog figure again, in 1721 s. Run K is `make loop-codes` on the same design
-at the three corners (outside CI). Run H is the osc bench of the same design at tt with reltol
-three times tighter (1.1e-4). The sign-off's own table is written to
-build/signoff/turtle_tick/spec/table.md by `make test`. No figure here is from a model. The
-crossings (every process at both supply and temperature ends) are in docs/corners.md, the
-simulation cost and the solver study in docs/simulation.md.
+The datasheet (docs/datasheet.md) holds every row at each corner with its source, the model,
+the start-up and logic figures, current by block, a noise estimate, area and plots. Its main
+figures, from run M, the CI run of 26 December 2026 (`.ci/run` in a clean clone: `signoff run`
+on signoff/turtle_tick.toml with its options, trapezoidal, reltol 3.3e-4, chgtol 1e-16, abstol
+1e-14), the core as drawn and extracted, the other blocks as schematics, trim code 8 unless a
+row says otherwise:
 
-| figure | tt, 1.8 V, 27 C | ss_cold, 1.62 V, 0 C | ff_hot, 1.98 V, 70 C | limit | run |
-|---|---|---|---|---|---|
-| frequency | 99.49 kHz (99.51 in run H) | 82.47 kHz | 124.54 kHz | 98 to 102 kHz at tt; 70 to 150 kHz | G, osc |
-| supply current, locked | 0.432 uA (0.433 in run H) | 0.330 uA | 0.640 uA | 1.0 uA at tt (0.5 uA stretch) | G, osc |
-| start-up, worst of supply ramp and re-enable | 28 cycles (30 in run H) | 32 cycles | 12 cycles | 50 cycles | G, osc |
-| divide errors (clk periods not holding two ring periods) | 0 | 0 | 0 | 0 | G, osc |
-| phase gap, lower bound from the samples | -13.1 ns (-3.0 ns in run H; open) | -27.3 ns (open) | -17.2 ns (open) | at least 10 ns | G, osc |
-| phase gap, nov alone | 44.5 ns | 62.6 ns | 30.3 ns | | G, novstart |
-| phi1 duty | 49.82 % | 49.78 % | 49.97 % | | G, osc |
-| clk_out's shortest pulse on disable | 4.80 us | 5.72 us | 3.91 us | | G, osc |
-| loop phase margin, code 8 | 79.9 deg (f/50) | 77.0 deg (f/46) | 92.6 deg (f/70) | 50 deg | G, loop |
-| loop phase margin, codes 0 and 15 | 65.8, 78.9 deg | 69.1, 73.8 deg | 71.5, 79.0 deg | 50 deg | K, loop |
-| OTA gain, UGF, phase margin, out at 0.9 V | 85.7 dB, 3.33 kHz, 93.8 deg | 85.6 dB, 2.62 kHz, 94.3 deg | 85.9 dB, 4.47 kHz, 93.2 deg | 55 deg | G, ota |
-| the same, out at 0.65 V | 85.3 dB, 3.33 kHz, 93.8 deg | 85.2 dB, 2.62 kHz, 94.3 deg | 85.7 dB, 4.47 kHz, 93.2 deg | | G, ota |
-| OTA slew, rising and falling | 1.74, 1.64 V/ms | 1.32, 1.25 V/ms | 2.43, 2.25 V/ms | | G, ota |
-| reference settling (run and supply ramp) | 22.8 us | 29.5 us | 20.1 us | 50 us | G, bias |
-| line shift, 1.62 to 1.98 V, at 0 C | 0.099 % | 0.224 % | 0.063 % | 0.5 % | G, line |
-| line shift, 1.62 to 1.98 V, at 70 C | 0.112 % | 0.118 % | 0.092 % | 0.5 % | G, line |
-| temperature shift, 0 to 70 C | 0.50 % | 1.15 % | 0.93 % | 3 % | G, tempco |
-| frequency error sigma before trim, 30 samples | 0.791 % (mean +0.35 %) | | | 1.5 % | G, mc |
-| best trim code's error, smallest step | 0.22 %, 3.58 % | 0.35 %, 3.62 % | 0.89 %, 3.61 % | 2 %, above 0 | G, trim |
-| first clk edge, nov forced to clk = 1, run = 0, en already high | 6.01 us | 6.01 us | 6.01 us | 10 us | G, novstart |
-| first clk edge, the same, en rising | 1.01 us | 1.01 us | 1.01 us | 10 us | G, novstart |
+| figure | tt, 1.8 V, 27 C | ss_cold, 1.62 V, 0 C | ff_hot, 1.98 V, 70 C | limit |
+|---|---|---|---|---|
+| frequency | 99.49 kHz | 82.46 kHz | 124.53 kHz | 98 to 102 kHz at tt; 70 to 150 kHz |
+| supply current, locked (tick_ctrl's pins on clk; its cells' own current not simulated) | 0.436 uA | 0.333 uA | 0.645 uA | 1.0 uA at tt (0.5 uA stretch) |
+| start-up, worst of supply ramp and re-enable | 30 cycles | 32 cycles | 20 cycles | 50 cycles |
+| ready, clk_out's first edge (cycles from en, both starts) | 48, 49 | 48, 49 | 48, 49 | 48, by 50 |
+| divide errors | 0 | 0 | 0 | 0 |
+| phase gap, lower bound from the samples | -18.2 ns (open) | -32.9 ns (open) | -15.9 ns (open) | at least 10 ns |
+| loop phase margin | 67.2 deg | 73.1 deg | 83.7 deg | 50 deg |
+| OTA phase margin | 93.8 deg | 94.3 deg | 93.2 deg | 55 deg |
+| reference settling | 22.8 us | 29.5 us | 20.1 us | 50 us |
+| line shift, 1.62 to 1.98 V, at 0 C and 70 C | 0.135, 0.063 % | 0.047, 0.036 % | 0.161, 0.173 % | 0.5 % |
+| temperature shift, 0 to 70 C | 0.61 % | 0.92 % | 0.83 % | 3 % |
+| best trim code's error, smallest step | 0.36 %, 3.50 % | 0.37 %, 3.58 % | 0.87 %, 3.58 % | 2 %, above 0 |
+| model against the transistors, code 11 | 0.73 % | 0.82 % | 0.78 % | 2 % |
 
-The mc and trim benches lock the core (rcnet and OTA, with bias) to a bench oscillator that
-follows vctrl with the vco's gain, because the locked frequency is set by the core alone; it reads
-about 0.9 % above the whole circuit in run G (mean of 30 samples 100.35 kHz against 99.49 kHz),
-whose phases differ in gap and edges. The whole circuit's
-frequency carries about +-0.05 % from the solver (docs/simulation.md). The phase gap cannot be
-resolved in the whole circuit at CI's options, where one solver step can hold a phase's fall and
-the other's rise; it is listed in signoff/pending with the figures above.
-
-What is not met or not built yet is listed, with its reason and best figure, in
-`signoff/pending`, which CI prints.
+The logic: 0 failures in its bench around the model, 0 unknown outputs after reset, and
+through the stock flow setup slack 7897.8 ns, hold slack 0.105 ns, 0 route violations (run M).
+What is not met is listed, with its reason and best figure, in `signoff/pending`, which CI
+prints; the phase gap cannot be resolved in the whole circuit at CI's options (nov alone: 44.5,
+62.6 and 30.3 ns). The crossings are in docs/corners.md, the simulation cost and the solver
+study in docs/simulation.md.
 
 ## Drawn core
 
@@ -128,14 +113,15 @@ the same point: model.freq_err_pct. Its figures are in the datasheet (docs/datas
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | enable: high starts the stopped clock at once; low is taken only while clk is low, so the clock always stops low |
 | t0 .. t3 | input | static trim code, t3 the MSB; a higher code gives a higher frequency |
-| clk_out | output | 100 kHz clock, 50 % duty |
+| clk_out | output | 100 kHz clock, 50 % duty, whole pulses only; low until ready |
+| ready | output | high from cycle 48 after en; low at once while the oscillator or its reference is down |
 
 ## Tools and set-up
 
 The project needs ngspice (45), Python 3 with NumPy and pytest, KLayout (its Python module for
 layout/core.py, its batch mode for the head check), Icarus Verilog (the logic benches), Yosys
 with its built-in read_slang, OpenROAD and the stock OpenROAD flow at $FLOW_HOME (the logic's
-flow), and `signoff`, the sign-off
+flow), matplotlib (the datasheet's plots), and `signoff`, the sign-off
 command installed on this machine, which judges every bench against the locked limits. Only a
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is
 on the pending list.
@@ -149,6 +135,10 @@ on the pending list.
     make simtime # simulated, CPU and wall time of each run of the last sign-off run
     make logic   # tick_ctrl in Icarus: the self-checking bench around the model, the reset test
     make flow    # tick_ctrl through the stock OpenROAD flow into build/flow, slack and violations
+    make cells   # tick_ctrl's kit-cell netlist (Yosys) into build/cells, for the logic replay
+    make model   # the model fitted from block runs and compared with the transistors, 3 corners
+    make noise   # the clock's noise, an estimate from .noise at tt (outside CI)
+    make datasheet RUN="Run M"   # the datasheet's plots (docs/plots) from the last sign-off run
 
 `make ota`, `make loop`, `make mc` and the other bench names run one bench at tt
 (CORNER=ss_cold or ff_hot for the others). `make loop-codes` runs the loop bench at trim
@@ -158,13 +148,13 @@ codes 0 and 15, which CI does not.
 
 | folder | contents |
 |---|---|
-| blocks/ | one hand-written SPICE subcircuit a block: bias, rcnet, ota, core, vco, nov, and the top turtle_tick |
-| benches/ | ngspice decks, one a bench, the bench oscillator that locks the core alone (bench_clock.sp, set up by core_lock.sp), the crossings configuration (crossings.toml), and the measurement code that reads the decks' data and run folders (clockmeas.py, measure.py, runlogs.py, corners.py, simtime.py) |
+| blocks/ | one hand-written SPICE subcircuit a block: bias, rcnet, ota, core, vco, nov, and the top levels turtle_tick_analog and turtle_tick; tick_ctrl.sp, the logic on kit cells, is generated by flow/cells.sh |
+| benches/ | ngspice decks, one a bench, the bench oscillator that locks the core alone (bench_clock.sp, set up by core_lock.sp), tick_ctrl's pin load (tick_ctrl_pins.sp), the crossings and noise configurations (crossings.toml, noise.toml), the model bench (model.py with model_fit.sp, model_start.sp, model_top.sp, model_tb.sv), the logic replay (logicreplay.py, replay_tb.sv), the datasheet's plots (datasheet.py), and the measurement code that reads the decks' data and run folders (clockmeas.py, measure.py, runlogs.py, corners.py, simtime.py) |
 | signoff/ | the sign-off configurations (turtle_tick.toml for the whole IP, core.toml for the drawn core), the locked limits (copied unchanged) and the pending list |
 | rtl/ | tick_ctrl.sv, the logic (synthesisable SystemVerilog) |
 | model/ | turtle_tick_model.sv, the real-number model for chip simulations |
-| flow/ | the logic's flow: config.mk for the stock OpenROAD flow, the SDC, two hooks and run.sh |
+| flow/ | the logic's flow: config.mk for the stock OpenROAD flow, the SDC, two hooks and run.sh; cells.sh and verilog_to_spice.py map the logic onto kit cells for the SPICE top level |
 | layout/ | core.py (the drawn core), reduce_pex.py (lumps small couplings of the extracted netlist), res_heads.drc (resistor-head contacts), png.py (the layout's picture) |
-| tests/ | tests of the measurement code and of reduce_pex.py (inputs in tests/cases); the logic benches (tests/logic, run by benches/logic.sh); tests/faults holds the planted faults |
-| docs/ | review table (review.md), design failures (failures.md), solver options, trust and cost (simulation.md), crossings (corners.md, written by `make corners`), the layout's picture (core_layout.png, written by `make layout-png`) |
+| tests/ | tests of the measurement, fit, replay and datasheet code, of reduce_pex.py and of the netlist writer (inputs in tests/cases); the logic benches (tests/logic, run by benches/logic.sh); tests/faults holds the planted faults |
+| docs/ | datasheet (datasheet.md, its plots in plots/ written by `make datasheet`), review table (review.md), design failures (failures.md), solver options, trust and cost (simulation.md), crossings (corners.md, written by `make corners`), the layout's picture (core_layout.png, written by `make layout-png`) |
 | docs/design_review.rst | the design review of the plan |

@@ -317,19 +317,27 @@ own number.
 
 ## tick_ctrl's kit cells clocked wrongly in the whole circuit
 With tick_ctrl as sky130_fd_sc_hd cells (transistors, blocks/tick_ctrl.sp) in the top level, the
-model bench's whole circuit at tt raised ready at cycle 5 and pulsed it three times in 0.8 ms. A
-probe of the reset synchroniser showed its second flop taking its input on a falling clk edge
-(55.9 us) and losing it on the next rising one, and the counter's first bit changing 4 ns before
-a rising edge. clk itself was clean: it crossed its whole swing inside one 22 ns solver step and
-the cells' internal nodes, a few femtofarads each, do not bound the step (the divider's failure
-above, again). Every cell was right once the solver resolved the edges: a limit of 5 ns on the
-step (Gear), or trtol = 1 with CI's other settings, both gave the release on the second rising
-edge after bias_ok and a clean count; Gear at CI's 100 ns limit and bypass = 0 alone did not. A
-pair of dfrtp_1 alone, clocked by a 1 ns pulse source, shifted right at CI's settings. trtol = 1 costs 3.7
-times CI's settings over the first 150 us, too dear for the 3 ms osc bench at three corners.
-Fix: the benches that carry the logic run tick_ctrl's kit-cell netlist as logic beside the
-transistors (ngspice's d_cosim with Icarus and the kit's Verilog models of the same cells), and
-the model bench compares frequency on the analog top, which needs no logic.
+model bench's whole circuit at tt raised ready at cycle 5 and pulsed it three times in 0.8 ms,
+and osc at tt read ready at cycle 1 and 13 runt pulses on clk_out. A probe of the reset
+synchroniser showed its second flop taking its input on a falling clk edge (55.9 us) and losing
+it on the next rising one, and the counter's first bit changing 4 ns before a rising edge. clk
+itself was clean: it crossed its whole swing inside one 22 ns solver step, and the cells'
+internal nodes, a few femtofarads each and with no parasitic capacitance in the kit's netlists,
+do not bound the step (the divider's failure above, again). A single dfrtp_1 with ideal signals
+also took its input on clk's falling edge at CI's options in one deck, though a pair clocked by a
+1 ns pulse source shifted right in another. Every cell was right once the solver resolved the
+edges: Gear with a 5 ns limit on the step, trtol = 1, or reltol = 1e-4 each gave the release on
+the second rising edge after bias_ok and a clean count; Gear at CI's 100 ns limit, bypass = 0,
+reltol = 2e-4, abstol = 1e-12, a 0.1 fF cshunt or a 10 ns limit alone did not. trtol = 1 cost
+3.7 times CI's settings over the first 150 us, and osc with the cells as transistors 27.7
+CPU-minutes at CI's options against 15.0. Running the same netlist as logic inside ngspice
+(d_cosim with Icarus and the kit's Verilog models) gave ready at cycle 48 and clk_out's first
+edge at 49 at all three corners, but cost 3.6 times the analog top: steps of about 90 ps at
+every clk and ring edge. Fix: the logic feeds nothing back into the analog blocks, so the benches
+that carry it (osc, model) simulate the analog top with tick_ctrl's input pins as capacitors
+(benches/tick_ctrl_pins.sp) and replay the run's clk, run and bias_ok into the kit-cell netlist
+in Icarus (benches/logicreplay.py): osc at tt read ready at cycle 48 and clk_out's first edge at
+49 from both starts, no runt, for 11.3 CPU-minutes.
 
 ## ready at cycle 50 at ff_hot
 The model bench's Icarus run at ff_hot, with the start-up times of the transistor circuit there

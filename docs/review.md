@@ -1,47 +1,50 @@
 # Review table
 
-Each case of the Design review is covered by a run or a test. Run G is the CI run of 26 December
-2026 (`.ci/run` in a clean clone, `signoff run` on signoff/turtle_tick.toml and
-signoff/core.toml with the options of signoff/turtle_tick.toml), with the core as drawn and
-extracted; run C is the sign-off run of 25 December 2026 on the schematic core, before the run
-latch was changed (see Design failures, Run latch flipped inside one solver step); run H is the
-osc bench of run G's design at tt with reltol 1.1e-4; runs T are the tolerance study of
-docs/simulation.md; run I is the CI run that added the logic, whose analog figures equal run
-G's; run X is `make corners` of 26 December 2026 on run G's design
-(docs/corners.md); run K is `make loop-codes` at tt, ss_cold and ff_hot on run G's design (the
-loop bench at trim codes 0 and 15, CI's options), outside CI. What is open is listed, with its
-reason, in signoff/pending.
+Each case of the Design review is covered by a run or a test. Run M is the CI run of 26
+December 2026 that added the model bench and the logic's replay (`.ci/run` in a clean clone of
+bf2475f, `signoff run` on signoff/turtle_tick.toml and signoff/core.toml with the options of
+signoff/turtle_tick.toml), with the core as drawn and extracted and tick_ctrl's input pins on
+nov's clk; run G is the CI run before the logic (a bench flip-flop's clock pin on clk); run C is
+the sign-off run of 25 December 2026 on the schematic core, before the run latch was changed
+(see Design failures, Run latch flipped inside one solver step); run H is the osc bench of run
+G's design at tt with reltol 1.1e-4; runs T are the tolerance study of docs/simulation.md; run I
+is the CI run that added the logic benches; run X is `make corners` of 26 December 2026 on run
+G's design (docs/corners.md); run K is `make loop-codes` at tt, ss_cold and ff_hot on run G's
+design, outside CI; runs P2 and PT are `make model` on the final design and its tolerance check at tt
+(docs/simulation.md).
+What is open is listed, with its reason, in signoff/pending.
 
 | case | covered by | result now |
 |---|---|---|
-| DR1 loop phase margin | loop bench, every corner (loop_pm); k of the tuning input is stated in blocks/vco.sp | 79.9 deg at f/50 (tt), 77.0 deg at f/46 (ss_cold), 92.6 deg at f/70 (ff_hot), run G; 80.8, 73.7, 73.0 deg in run C |
-| DR2 start-up within 50 cycles | osc bench, worst of the supply-ramp and re-enable starts, every corner (startup_cycles) | 28, 32 and 12 cycles at tt, ss_cold, ff_hot (run G); every crossing within 37 cycles (run X) |
-| DR3 frequency against phi1's duty | osc prints phi1's duty; line and tempco benches | duty 49.82 % (tt), 49.78 % (ss_cold), 49.97 % (ff_hot), run G; a 95 ns longer gap moved the frequency by +0.43 % (runs T) |
-| DR4 trim range | trim bench, every corner (trim_error, trim_monotonic) | best code within 0.22, 0.35 and 0.89 %, smallest step 3.58, 3.62 and 3.61 % at tt, ss_cold, ff_hot (run G) |
-| DR5 reset and dead reference | osc supply-ramp case; planted fault with the start-up branch left open, caught by bias_startup | ramp start 24 cycles at tt (run G); the fault is caught (run G's faults check) |
-| DR6 runt on disable | osc disables at each clock level and prints clk_out's shortest pulse | shortest pulse 4.80, 5.72 and 3.91 us at tt, ss_cold, ff_hot; the clock stops low at every corner (run G) |
-| DR7 re-enable with vc charged | osc case with en low for 50 us, then high | re-enable settles in 28, 32 and 12 cycles at tt, ss_cold, ff_hot (run G) |
-| DR8 ready against the 50-cycle row | osc counts settling on nov's clk; tick_ctrl raises ready 46 edges after its release; tests/logic/tb_tick_ctrl.sv around the model (logic_bench) | ready at cycle 48 (code 8) and 49 (code 15) from en, clk_out's first edge at 49 and 50, no runt, 0 failures (run I); the top level does not hold tick_ctrl yet, so osc does not print it; listed |
-| DR9 simulation time | CI's wall time, printed by .ci/run; docs/simulation.md | run I, the CI run that added the logic, took 1721 s on 8 cores (202.4 CPU-minutes of analysis); run G 2269 s with a low-priority run taking more of the machine; run E, the schematic core, 936 s |
-| SR1 enable latch locked with clk high | novstart bench from clk = 1, run = 0 (forced_start_en_high, forced_start_en_rising) | first clk rising edge 6.01 us after the start with en already high (en sets run at once, so clk starts high for 1 us until ring's first edge), 1.01 us after en rises; every corner (run G) |
+| DR1 loop phase margin | loop bench, every corner (loop_pm); k of the tuning input is stated in blocks/vco.sp | 67.2 deg at f/52 (tt), 73.1 deg at f/46 (ss_cold), 83.7 deg at f/77 (ff_hot), run M; 79.9, 77.0, 92.6 deg in run G with a flip-flop's clock pin on clk in place of tick_ctrl's pins; the phase scatters by up to 25 deg between neighbouring tones (docs/datasheet.md) |
+| DR2 start-up within 50 cycles | osc bench, worst of the supply-ramp and re-enable starts, every corner (startup_cycles) | 30, 32 and 20 cycles at tt, ss_cold, ff_hot (run M); every crossing within 37 cycles (run X) |
+| DR3 frequency against phi1's duty | osc prints phi1's duty; line and tempco benches | duty 49.82 % (tt), 49.81 % (ss_cold), 50.05 % (ff_hot), run M; a 95 ns longer gap moved the frequency by +0.43 % (runs T) |
+| DR4 trim range | trim bench, every corner (trim_error, trim_monotonic) | best code within 0.36, 0.37 and 0.87 %, smallest step 3.50, 3.58 and 3.58 % at tt, ss_cold, ff_hot (run M) |
+| DR5 reset and dead reference | osc supply-ramp case; planted fault with the start-up branch left open, caught by bias_startup | ramp start 24 cycles at tt (run M); the fault is caught (run M's faults check) |
+| DR6 runt on disable | osc disables at each clock level; clk_out through tick_ctrl's clock gate, counted for runts from the logic's replay | clk_out: 0 runts and low after both disables at every corner; nov's clk stops low, its shortest pulse on disable 4.81, 5.69 and 2.06 us (run M) |
+| DR7 re-enable with vc charged | osc case with en low for 50 us, then high | re-enable settles in 30, 32 and 20 cycles at tt, ss_cold, ff_hot (run M) |
+| DR8 ready against the 50-cycle row | tick_ctrl counts from run's rise and raises ready on cycle 48 once bias_ok is synchronised; osc replays the run's clk, run and bias_ok into tick_ctrl's kit-cell netlist (benches/logicreplay.py); tests/logic/tb_tick_ctrl.sv around the model (logic_bench); the model bench at code 11 | ready on cycle 48, clk_out's first edge on 49, after both starts at every corner, no runt (run M, osc); the same at code 11 at every corner in the model bench, model and transistors alike; 0 failures in the logic bench (run M). The first design counted from bias_ok's release and put ready on cycle 50 at ff_hot (Design failures, ready at cycle 50 at ff_hot) |
+| DR9 simulation time | CI's wall time, printed by .ci/run; docs/simulation.md | run M took 3417 s on 8 cores with other runs beside it (259 CPU-minutes of analysis; its faults check 1084 s); the final CI run is in the closing figures of docs/simulation.md |
+| SR1 enable latch locked with clk high | novstart bench from clk = 1, run = 0 (forced_start_en_high, forced_start_en_rising) | first clk rising edge 6.01 us after the start with en already high (en sets run at once, so clk starts high for 1 us until ring's first edge), 1.01 us after en rises; every corner (run M) |
 | SR2 crossover against trim | OTA tail follows the trim code; loop bench at code 8 in CI, codes 0 and 15 by `make loop-codes` | 65.8 and 78.9 deg at tt, 69.1 and 73.8 deg at ss_cold, 71.5 and 79.0 deg at ff_hot, codes 0 and 15, crossover 1.32 to 2.66 kHz (run K); limit 50 deg, design target 55 deg |
-| RV1 divider lands in its other state inside one step | dynamic master-slave divider and a run that en holds without a latch (blocks/nov.sp); own row divide_exact on osc.divide_errors, every corner; short bench at every crossing (run X); osc at tt with reltol 3x tighter (run H) | 0 divide errors at tt, ss_cold, ff_hot (run G) and at all 18 crossings, each settling within 37 cycles (run X); osc at tt 99.485 kHz (run G) against 99.511 kHz (run H), 0.026 % apart, 0 divide errors in both. The trapezoidal rule at reltol 1e-3 miscounts (78 errors in 1.2 ms, runs T), which is why CI runs it at 3.3e-4 |
-| RV2 simulation cost | docs/simulation.md (run I's table and runs T) | whole circuit 5.0 CPU-min a simulated ms at tt in run I (osc), 2.9 in run E on the schematic core, against an aim of 1.5; listed after three attempts. CI took 1721 s (run I) |
-| RV3 temperature compensation | itc generator in blocks/bias.sp, string scaled in blocks/rcnet.sp; restc bench (one resistor each) | res_high_po +521 ppm/K, res_generic_po +899 ppm/K (restc, a single bench run), so a series cancel cannot work; temp_shift 0.50, 1.15 and 0.93 % at tt, ss_cold, ff_hot (run G), against the 3 % limit and a 1 % aim missed at ss_cold (listed) |
-| RV4 loop margin at ss_cold | vcotune (k_ring), ota bench read at out = 0.9 and 0.65 V, loop bench | k_ring 2.99, 3.85, 2.48 /V at 200 kHz (vcotune, single runs); OTA 93.8, 94.3, 93.2 deg at both levels (run G); loop 79.9, 77.0, 92.6 deg (run G) after a nulling resistor in the Miller path (see Design failures) |
-| RV5 bias start-up at ss_cold | bias bench (bias_startup), planted open start-up branch | 22.8, 29.5, 20.1 us at tt, ss_cold, ff_hot; bias_ok 32 to 34 us after run; fault caught (run G); 10.2 to 35.7 us over the crossings (run X) |
-| RV6 line and tempco windows after settling | line steps 1.8, 1.62, 1.98, 1.8 V at 0.8, 1.35 and 1.9 ms; tempco locks 0.8 ms at each temperature | line shift at most 0.224 % (ss_cold, 0 C); the return to 1.8 V differs from the first 1.8 V figure by 0.15 % at most (ss_cold, 0 C), run G |
-| RV7 non-overlap | starved delays in nov; own row phase_gap on osc, a lower bound from the samples; novstart prints nov's own gap | nov alone 44.5, 62.6, 30.3 ns (run G, novstart); whole circuit at CI's options -13.1, -27.3, -17.2 ns (run G), where one solver step can hold both edges; -3.0 ns at tt in run H; listed |
+| RV1 divider lands in its other state inside one step | dynamic master-slave divider and a run that en holds without a latch (blocks/nov.sp); own row divide_exact on osc.divide_errors, every corner; short bench at every crossing (run X); osc at tt with reltol 3x tighter (run H) | 0 divide errors at tt, ss_cold, ff_hot (run M) and at all 18 crossings, each settling within 37 cycles (run X); osc at tt 99.485 kHz (run G) against 99.511 kHz (run H), 0.026 % apart, 0 divide errors in both. The trapezoidal rule at reltol 1e-3 miscounts (78 errors in 1.2 ms, runs T), which is why CI runs it at 3.3e-4 |
+| RV2 simulation cost | docs/simulation.md | whole circuit 5.6 CPU-min a simulated ms at tt in run M (osc on a loaded machine; 11.3 CPU-minutes for the same run alone), against an aim of 1.5; listed after three attempts |
+| RV3 temperature compensation | itc generator in blocks/bias.sp, string scaled in blocks/rcnet.sp; restc bench (one resistor each) | res_high_po +521 ppm/K, res_generic_po +899 ppm/K (restc, a single bench run), so a series cancel cannot work; temp_shift 0.61, 0.92 and 0.83 % at tt, ss_cold, ff_hot (run M), under the 1 % aim and the 3 % limit |
+| RV4 loop margin at ss_cold | vcotune (k_ring), ota bench read at out = 0.9 and 0.65 V, loop bench | k_ring 2.99, 3.85, 2.48 /V at 200 kHz (vcotune, single runs); OTA 93.8, 94.3, 93.2 deg at both levels (run M); loop 67.2, 73.1, 83.7 deg (run M; 79.9, 77.0, 92.6 in run G) after a nulling resistor in the Miller path (see Design failures) |
+| RV5 bias start-up at ss_cold | bias bench (bias_startup), planted open start-up branch | 22.8, 29.5, 20.1 us at tt, ss_cold, ff_hot; bias_ok 32 to 34 us after run; fault caught (run M); 10.2 to 35.7 us over the crossings (run X) |
+| RV6 line and tempco windows after settling | line steps 1.8, 1.62, 1.98, 1.8 V at 0.8, 1.35 and 1.9 ms; tempco locks 0.8 ms at each temperature | line shift at most 0.173 % (ff_hot, 70 C); the return to 1.8 V differs from the first 1.8 V figure by 0.12 % at most (ff_hot, 70 C), run M |
+| RV7 non-overlap | starved delays in nov; own row phase_gap on osc, a lower bound from the samples; novstart prints nov's own gap | nov alone 44.5, 62.6, 30.3 ns (run M, novstart); whole circuit at CI's options -18.2, -32.9, -15.9 ns (run M), where one solver step can hold both edges; -3.0 ns at tt in run H; listed |
+| Model against the transistors | the model bench (benches/model.py), every corner (model_agreement): the fit from block runs, the model with tick_ctrl in Icarus and the whole circuit at code 11, which the fit skips; planted fault trim_bus_reversed (the trim bus reversed at the top, which the block runs cannot see) | agreement 0.74, 0.79 and 0.78 % at tt, ss_cold and ff_hot (run P2; 0.73, 0.82, 0.78 % in run M), within 0.01 % of the whole circuit at reltol 1.1e-4 (run PT); the fault moves it to 6.27, 6.25 and 6.37 % and is caught (run M) |
 
 ## Drawn core
 
-Runs L are `signoff run signoff/core.toml` and `make lvs` on the drawn core; run G's
+Runs L are `signoff run signoff/core.toml` and `make lvs` on the drawn core; run M's
 signoff/core.toml part is the latest of them.
 
 | item | covered by | result now |
 |---|---|---|
 | core drawn by one klayout.db script, common-centroid pair and branch sources, interdigitated string, labelled ports | layout/core.py (`make layout`); docs/core_layout.png | 245 devices, 257.6 x 152.3 um (0.0392 mm2, listed against the 0.03 mm2 budget); pair in A B B A B A A B fingers, branch sources R C C R, string units and trimmed segments alternating |
-| zero DRC errors, LVS match | signoff/core.toml: drc (KLayout's sky130A_mr.drc and Magic's full rules), lvs (Magic and netgen) | 0 markers, match (run G) |
+| zero DRC errors, LVS match | signoff/core.toml: drc (KLayout's sky130A_mr.drc and Magic's full rules), lvs (Magic and netgen) | 0 markers, match (run M) |
 | extraction, simulated in place of the schematic | `make pex`; layout key and extracted netlist in both configurations | Magic's netlist with couplings under 1 fF lumped; osc at tt 0.09 % from Magic's own netlist (docs/simulation.md) |
-| one row on the core alone, three corners | core_freq_locked on corefreq (core locked to the bench clock, bias as fixtures) | 100.71, 82.86 and 125.57 kHz at tt, ss_cold, ff_hot (run G); limit 70 to 150 kHz |
-| planted layout faults | tests/faults/layout_join_open.patch (lvs), layout_contact_open.patch (make check-heads) | both caught (run G); the missing contact is invisible to LVS (listed as a tool row) |
+| one row on the core alone, three corners | core_freq_locked on corefreq (core locked to the bench clock, bias as fixtures) | 100.71, 82.86 and 125.57 kHz at tt, ss_cold, ff_hot (run M); limit 70 to 150 kHz |
+| planted layout faults | tests/faults/layout_join_open.patch (lvs), layout_contact_open.patch (make check-heads) | both caught (run M); the missing contact is invisible to LVS (listed as a tool row) |

@@ -65,85 +65,123 @@ CI's options against reltol 1.1e-4: 99.485 against 99.511 kHz (0.026 %), 0.4317 
 4.80 and 4.81 us; the phase gap's lower bound -13.1 against -3.0 ns. Run H took 4,637
 CPU-seconds, part of it at low priority beside a CI run.
 
-## Cost of each run (run I, the CI run)
+Tolerance check of the model bench (run PT against run P, `make model`'s bench at tt with
+reltol 1.1e-4 in place of 3.3e-4, the other options CI's): the whole circuit at code 11 read
+110.98 against 110.99 kHz (0.01 %); the fit's f_corner 100.30 against 100.21 kHz (0.09 %) and its
+trim step 3.653 against 3.655 % a code, so the model read 111.87 against 111.80 kHz and the
+agreement 0.80 against 0.73 %; clk's first edge 23.83 against 23.80 us and ready at cycle 48 in
+both. Run PT took 20.5 CPU-minutes against about 7 at CI's options.
 
-Written by benches/simtime.py (`make simtime`) from run I, the CI run of 26 December 2026 that
-added the logic (`.ci/run` in a clean clone with an empty HOME, on this machine's 8 cores, with
-one ngspice run beside it at the lowest priority): simulated time from each deck's tran lines,
-CPU time from ngspice's analysis time, wall time from the run folder. Its wall time was 1721 s,
-of which 1667 s were the specification's checks; every analog figure equals run G's (the CI run
-of the same analog design before the logic, 2269 s with the same low-priority run taking more
-of the machine). The logic and flow benches are not ngspice runs and are not in the table: the
-logic benches take about a second, the flow about 66 s on two cores (single runs). coretemp,
-restc and vcotune carry no row and do not run in CI.
+## The logic in the whole-circuit benches
 
-The whole circuit cost 5.0 CPU-minutes a simulated ms at tt here (osc), against the aim of 1.5
-(listed in signoff/pending); run E, the CI run of the schematic core, read 2.9, and osc at tt
-took 15.0 CPU-minutes here against 8.7 there. How much of that is the extracted core and how
-much the machine's load was not separated: the lumped netlist cost about as much as the
-schematic over 0.5 ms (runs P) but 12.2 CPU-minutes for osc at tt in an earlier run on a loaded
-machine (see Extracted core). The line bench is the longest run (2.45 ms simulated, up to 15.8
+tick_ctrl's kit cells as transistors need solver steps under about 5 ns at their clock edges,
+which the whole circuit at CI's options does not take (Design failures, tick_ctrl's kit cells
+clocked wrongly in the whole circuit): the cells took their inputs on the wrong edges, and
+trtol = 1, which put them right, cost 3.7 times as much. Running them as logic inside ngspice
+(d_cosim) was right but cost 3.6 times the analog top over the first 100 us (21 against 77
+CPU-seconds: 10,838 time points against 2,762, about 200 to 440 steps of 90 ps at every clk and
+ring edge). The logic feeds nothing back into the analog blocks, so osc and the model bench
+simulate the analog top with the logic's input pins as capacitors and replay the run's clk, run
+and bias_ok into the kit-cell netlist in Icarus afterwards (benches/logicreplay.py), in about a
+second.
+
+## Cost of each run (run M, the CI run)
+
+Written by benches/simtime.py (`make simtime`) from run M, the CI run of 26 December 2026 that
+added the model bench (`.ci/run` in a clean clone of bf2475f on this machine's 8 cores, with one
+tolerance run of the model bench and a few single bench runs beside it for most of its time):
+simulated time from each deck's tran lines (a command bench's decks one by one), CPU time from
+ngspice's analysis time, wall time from the run folder. Its wall time was 3417 s: 2274 s of the
+specification's checks, 1084 s of planted faults (the model bench's fault runs its three corners
+again, two at a time), then signoff/core.toml. The logic and flow benches are not ngspice runs:
+the logic benches take about a second, the flow about 67 s on two cores. coretemp, restc and
+vcotune carry no row and do not run in CI. CPU times here are about a third above the same runs
+alone (osc at tt: 16.9 CPU-minutes here, 11.3 alone).
+
+The whole circuit cost 5.6 CPU-minutes a simulated ms at tt here (osc), against the aim of 1.5
+(listed in signoff/pending). The line bench is the longest run (2.45 ms simulated, up to 18.6
 minutes at ff_hot), above the architecture's budget of 2 ms, since its windows must start after
-the loop has settled (Design failures, Line windows not settled at ss_cold).
+the loop has settled (Design failures, Line windows not settled at ss_cold). In run M the model
+bench's runs at a corner went one after another, about 8.5 to 9.5 CPU-minutes a corner, half of
+it the whole circuit at code 11. Since then the whole circuit runs beside the block runs (two
+ngspice runs at a time, each in a folder of its own) to a fixed 0.9 ms, and the two other
+temperatures' fits lock at code 8 alone for 0.7 ms (run P2, `make model` at three corners at
+once: 7.0 minutes of wall time, 30.4 CPU-minutes with six runs on the machine); its figures
+equal those of the same bench run one deck at a time to the last digit printed.
 
 | bench | corner | simulated ms | CPU min | wall min | CPU min a simulated ms |
 |---|---|---|---|---|---|
-| bias | ff_hot | 1.2 | 0.27 | 0.29 | 0.23 |
-| bias | ss_cold | 1.2 | 0.34 | 0.35 | 0.28 |
-| bias | tt | 1.2 | 0.25 | 0.26 | 0.21 |
-| line | ff_hot_temp_0 | 2.45 | 15.75 | 15.79 | 6.43 |
-| line | ff_hot_temp_70 | 2.45 | 15.20 | 15.23 | 6.21 |
-| line | ss_cold_temp_0 | 2.45 | 10.44 | 10.48 | 4.26 |
-| line | ss_cold_temp_70 | 2.45 | 10.42 | 10.46 | 4.25 |
-| line | tt_temp_0 | 2.45 | 11.24 | 11.28 | 4.59 |
-| line | tt_temp_70 | 2.45 | 12.60 | 12.64 | 5.14 |
-| loop | ff_hot | 1.6 | 8.42 | 8.45 | 5.27 |
-| loop | ss_cold | 1.6 | 5.79 | 5.81 | 3.62 |
-| loop | tt | 1.6 | 8.28 | 8.30 | 5.17 |
-| mc | tt_sample_1 | 0.9 | 0.45 | 0.46 | 0.50 |
-| mc | tt_sample_10 | 0.9 | 0.57 | 0.59 | 0.63 |
-| mc | tt_sample_11 | 0.9 | 0.51 | 0.53 | 0.56 |
-| mc | tt_sample_12 | 0.9 | 0.54 | 0.55 | 0.60 |
-| mc | tt_sample_13 | 0.9 | 0.55 | 0.57 | 0.62 |
-| mc | tt_sample_14 | 0.9 | 0.67 | 0.68 | 0.74 |
-| mc | tt_sample_15 | 0.9 | 0.59 | 0.60 | 0.65 |
-| mc | tt_sample_16 | 0.9 | 0.55 | 0.57 | 0.61 |
-| mc | tt_sample_17 | 0.9 | 0.66 | 0.68 | 0.74 |
-| mc | tt_sample_18 | 0.9 | 0.59 | 0.61 | 0.66 |
-| mc | tt_sample_19 | 0.9 | 0.52 | 0.54 | 0.58 |
-| mc | tt_sample_2 | 0.9 | 0.47 | 0.49 | 0.52 |
-| mc | tt_sample_20 | 0.9 | 0.47 | 0.49 | 0.53 |
-| mc | tt_sample_21 | 0.9 | 0.60 | 0.63 | 0.67 |
-| mc | tt_sample_22 | 0.9 | 0.58 | 0.60 | 0.64 |
-| mc | tt_sample_23 | 0.9 | 0.60 | 0.62 | 0.67 |
-| mc | tt_sample_24 | 0.9 | 0.55 | 0.57 | 0.61 |
-| mc | tt_sample_25 | 0.9 | 0.53 | 0.55 | 0.59 |
-| mc | tt_sample_26 | 0.9 | 0.57 | 0.59 | 0.64 |
-| mc | tt_sample_27 | 0.9 | 0.46 | 0.48 | 0.51 |
-| mc | tt_sample_28 | 0.9 | 0.56 | 0.58 | 0.62 |
-| mc | tt_sample_29 | 0.9 | 0.58 | 0.60 | 0.65 |
-| mc | tt_sample_3 | 0.9 | 0.58 | 0.60 | 0.64 |
-| mc | tt_sample_30 | 0.9 | 0.51 | 0.53 | 0.56 |
-| mc | tt_sample_4 | 0.9 | 0.51 | 0.54 | 0.57 |
-| mc | tt_sample_5 | 0.9 | 0.61 | 0.63 | 0.67 |
-| mc | tt_sample_6 | 0.9 | 0.67 | 0.69 | 0.75 |
-| mc | tt_sample_7 | 0.9 | 0.60 | 0.63 | 0.67 |
-| mc | tt_sample_8 | 0.9 | 0.63 | 0.66 | 0.70 |
-| mc | tt_sample_9 | 0.9 | 0.58 | 0.60 | 0.65 |
-| novstart | ff_hot | 0.1 | 0.38 | 0.39 | 3.78 |
-| novstart | ss_cold | 0.1 | 0.44 | 0.45 | 4.40 |
-| novstart | tt | 0.1 | 0.45 | 0.47 | 4.51 |
-| osc | ff_hot | 3 | 17.16 | 17.19 | 5.72 |
-| osc | ss_cold | 3 | 10.30 | 10.34 | 3.43 |
-| osc | tt | 3 | 15.03 | 15.07 | 5.01 |
-| ota | ff_hot | 1 | 0.13 | 0.15 | 0.13 |
+| bias | ff_hot | 1.2 | 0.28 | 0.30 | 0.23 |
+| bias | ss_cold | 1.2 | 0.23 | 0.24 | 0.19 |
+| bias | tt | 1.2 | 0.28 | 0.30 | 0.23 |
+| line | ff_hot_temp_0 | 2.45 | 18.56 | 18.61 | 7.58 |
+| line | ff_hot_temp_70 | 2.45 | 17.36 | 17.40 | 7.09 |
+| line | ss_cold_temp_0 | 2.45 | 11.59 | 11.63 | 4.73 |
+| line | ss_cold_temp_70 | 2.45 | 12.09 | 12.14 | 4.94 |
+| line | tt_temp_0 | 2.45 | 15.05 | 15.10 | 6.14 |
+| line | tt_temp_70 | 2.45 | 16.01 | 16.06 | 6.54 |
+| loop | ff_hot | 1.6 | 10.03 | 10.07 | 6.27 |
+| loop | ss_cold | 1.6 | 6.15 | 6.18 | 3.84 |
+| loop | tt | 1.6 | 9.07 | 9.10 | 5.67 |
+| mc | tt_sample_1 | 0.9 | 0.74 | 0.76 | 0.82 |
+| mc | tt_sample_10 | 0.9 | 0.62 | 0.64 | 0.69 |
+| mc | tt_sample_11 | 0.9 | 0.62 | 0.64 | 0.69 |
+| mc | tt_sample_12 | 0.9 | 0.52 | 0.54 | 0.57 |
+| mc | tt_sample_13 | 0.9 | 0.58 | 0.60 | 0.64 |
+| mc | tt_sample_14 | 0.9 | 0.64 | 0.66 | 0.71 |
+| mc | tt_sample_15 | 0.9 | 0.62 | 0.64 | 0.69 |
+| mc | tt_sample_16 | 0.9 | 0.52 | 0.54 | 0.58 |
+| mc | tt_sample_17 | 0.9 | 0.58 | 0.60 | 0.64 |
+| mc | tt_sample_18 | 0.9 | 0.61 | 0.63 | 0.68 |
+| mc | tt_sample_19 | 0.9 | 0.53 | 0.55 | 0.59 |
+| mc | tt_sample_2 | 0.9 | 0.64 | 0.67 | 0.71 |
+| mc | tt_sample_20 | 0.9 | 0.57 | 0.59 | 0.64 |
+| mc | tt_sample_21 | 0.9 | 0.56 | 0.58 | 0.62 |
+| mc | tt_sample_22 | 0.9 | 0.66 | 0.68 | 0.74 |
+| mc | tt_sample_23 | 0.9 | 0.59 | 0.61 | 0.66 |
+| mc | tt_sample_24 | 0.9 | 0.69 | 0.71 | 0.76 |
+| mc | tt_sample_25 | 0.9 | 0.55 | 0.57 | 0.62 |
+| mc | tt_sample_26 | 0.9 | 0.63 | 0.65 | 0.70 |
+| mc | tt_sample_27 | 0.9 | 0.77 | 0.79 | 0.86 |
+| mc | tt_sample_28 | 0.9 | 0.67 | 0.69 | 0.74 |
+| mc | tt_sample_29 | 0.9 | 0.61 | 0.63 | 0.68 |
+| mc | tt_sample_3 | 0.9 | 0.52 | 0.54 | 0.58 |
+| mc | tt_sample_30 | 0.9 | 0.49 | 0.50 | 0.54 |
+| mc | tt_sample_4 | 0.9 | 0.57 | 0.59 | 0.63 |
+| mc | tt_sample_5 | 0.9 | 0.53 | 0.55 | 0.59 |
+| mc | tt_sample_6 | 0.9 | 0.60 | 0.62 | 0.67 |
+| mc | tt_sample_7 | 0.9 | 0.54 | 0.56 | 0.60 |
+| mc | tt_sample_8 | 0.9 | 0.56 | 0.57 | 0.62 |
+| mc | tt_sample_9 | 0.9 | 0.55 | 0.56 | 0.61 |
+| novstart | ff_hot | 0.1 | 0.39 | 0.40 | 3.91 |
+| novstart | ss_cold | 0.1 | 0.52 | 0.53 | 5.16 |
+| novstart | tt | 0.1 | 0.44 | 0.45 | 4.37 |
+| osc | ff_hot | 3 | 19.44 | 19.49 | 6.48 |
+| osc | ss_cold | 3 | 11.74 | 11.79 | 3.91 |
+| osc | tt | 3 | 16.85 | 16.90 | 5.62 |
+| ota | ff_hot | 1 | 0.17 | 0.19 | 0.17 |
 | ota | ss_cold | 1 | 0.14 | 0.16 | 0.14 |
-| ota | tt | 1 | 0.10 | 0.11 | 0.10 |
-| tempco | ff_hot | 2.4 | 12.80 | 12.84 | 5.33 |
-| tempco | ss_cold | 2.4 | 8.04 | 8.07 | 3.35 |
-| tempco | tt | 2.4 | 11.20 | 11.22 | 4.67 |
-| trim | ff_hot | 5.65 | 3.98 | 4.00 | 0.70 |
-| trim | ss_cold | 5.65 | 2.92 | 2.94 | 0.52 |
-| trim | tt | 5.65 | 3.47 | 3.49 | 0.61 |
+| ota | tt | 1 | 0.12 | 0.14 | 0.12 |
+| tempco | ff_hot | 2.4 | 15.55 | 15.58 | 6.48 |
+| tempco | ss_cold | 2.4 | 12.04 | 12.07 | 5.02 |
+| tempco | tt | 2.4 | 12.60 | 12.64 | 5.25 |
+| trim | ff_hot | 5.65 | 4.16 | 4.18 | 0.74 |
+| trim | ss_cold | 5.65 | 3.05 | 3.07 | 0.54 |
+| trim | tt | 5.65 | 3.56 | 3.57 | 0.63 |
+| model | ff_hot fit | 2.4 | 1.94 | 1.96 | 0.81 |
+| model | ff_hot fit_0 | 1.25 | 0.93 | 0.95 | 0.74 |
+| model | ff_hot fit_27 | 1.25 | 1.17 | 1.20 | 0.94 |
+| model | ff_hot start | 0.06 | 0.25 | 0.27 | 4.13 |
+| model | ff_hot top | 0.9 | 4.73 | 4.76 | 5.26 |
+| model | ss_cold fit | 2.4 | 1.40 | 1.43 | 0.58 |
+| model | ss_cold fit_27 | 1.25 | 0.66 | 0.67 | 0.53 |
+| model | ss_cold fit_70 | 1.25 | 0.65 | 0.67 | 0.52 |
+| model | ss_cold start | 0.06 | 0.17 | 0.20 | 2.88 |
+| model | ss_cold top | 0.9 | 3.90 | 3.92 | 4.33 |
+| model | tt fit | 2.4 | 1.52 | 1.54 | 0.63 |
+| model | tt fit_0 | 1.25 | 0.70 | 0.72 | 0.56 |
+| model | tt fit_70 | 1.25 | 0.84 | 0.86 | 0.67 |
+| model | tt start | 0.06 | 0.36 | 0.39 | 6.08 |
+| model | tt top | 0.9 | 4.66 | 4.70 | 5.18 |
 
-57 runs, 202.4 CPU-minutes of analysis in all
+72 runs, 259.2 CPU-minutes of analysis in all
