@@ -24,7 +24,7 @@ What is open is listed, with its reason, in signoff/pending.
 | DR6 runt on disable | osc disables at each clock level; clk_out through tick_ctrl's clock gate, counted for runts from the logic's replay | clk_out: 0 runts and low after both disables at every corner; nov's clk stops low, its shortest pulse on disable 4.81, 5.69 and 2.06 us (run M) |
 | DR7 re-enable with vc charged | osc case with en low for 50 us, then high | re-enable settles in 30, 32 and 20 cycles at tt, ss_cold, ff_hot (run M) |
 | DR8 ready against the 50-cycle row | tick_ctrl counts from run's rise and raises ready on cycle 48 once bias_ok is synchronised; osc replays the run's clk, run and bias_ok into tick_ctrl's kit-cell netlist (benches/logicreplay.py); tests/logic/tb_tick_ctrl.sv around the model (logic_bench); the model bench at code 11 | ready on cycle 48, clk_out's first edge on 49, after both starts at every corner, no runt (run M, osc); the same at code 11 at every corner in the model bench, model and transistors alike; 0 failures in the logic bench (run M). The first design counted from bias_ok's release and put ready on cycle 50 at ff_hot (Design failures, ready at cycle 50 at ff_hot) |
-| DR9 simulation time | CI's wall time, printed by .ci/run; docs/simulation.md | run M took 3417 s on 8 cores with other runs beside it (259 CPU-minutes of analysis; its faults check 1084 s, the model bench's fault running its corners two at a time, one deck after another); since then the model bench runs its whole circuit beside its block runs and the two sign-off configurations run side by side (docs/simulation.md) |
+| DR9 simulation time | CI's wall time, printed by .ci/run; docs/simulation.md | run M took 3417 s on 8 cores with other runs beside it (259 CPU-minutes of analysis; its faults check 1084 s, the model bench's fault running its corners two at a time, one deck after another); since then the model bench runs its whole circuit beside its block runs and the two sign-off configurations run side by side: run Q, the final CI run, took 2677 s (faults 518 s), against the architecture's 30 minutes (ci_time, listed) |
 | SR1 enable latch locked with clk high | novstart bench from clk = 1, run = 0 (forced_start_en_high, forced_start_en_rising) | first clk rising edge 6.01 us after the start with en already high (en sets run at once, so clk starts high for 1 us until ring's first edge), 1.01 us after en rises; every corner (run M) |
 | SR2 crossover against trim | OTA tail follows the trim code; loop bench at code 8 in CI, codes 0 and 15 by `make loop-codes` | 65.8 and 78.9 deg at tt, 69.1 and 73.8 deg at ss_cold, 71.5 and 79.0 deg at ff_hot, codes 0 and 15, crossover 1.32 to 2.66 kHz (run K); limit 50 deg, design target 55 deg |
 | RV1 divider lands in its other state inside one step | dynamic master-slave divider and a run that en holds without a latch (blocks/nov.sp); own row divide_exact on osc.divide_errors, every corner; short bench at every crossing (run X); osc at tt with reltol 3x tighter (run H) | 0 divide errors at tt, ss_cold, ff_hot (run M) and at all 18 crossings, each settling within 37 cycles (run X); osc at tt 99.485 kHz (run G) against 99.511 kHz (run H), 0.026 % apart, 0 divide errors in both. The trapezoidal rule at reltol 1e-3 miscounts (78 errors in 1.2 ms, runs T), which is why CI runs it at 3.3e-4 |

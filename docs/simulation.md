@@ -85,6 +85,16 @@ simulate the analog top with the logic's input pins as capacitors and replay the
 and bias_ok into the kit-cell netlist in Icarus afterwards (benches/logicreplay.py), in about a
 second.
 
+## The final CI run (run Q)
+
+Run Q: `.ci/run` on a clean clone of 29559c9 with an empty HOME, 8 cores, nothing else running:
+exit 0, wall time 2677 s (under the 45-minute aim, above the architecture's 30 minutes; listed as
+ci_time). `signoff run` on signoff/turtle_tick.toml took 2125 s of specification checks (every
+figure equal to run M's and run P2's) and 518 s of planted faults (3 of 3 caught), with
+signoff/core.toml beside it (SIGNOFF PASS). The sign-off takes runs in the order of the locked
+rows, so the model bench, whose row comes late, starts about 28 minutes in whatever its place in
+signoff/turtle_tick.toml; its fault then runs the bench's three corners again, two at a time.
+
 ## Cost of each run (run M, the CI run)
 
 Written by benches/simtime.py (`make simtime`) from run M, the CI run of 26 December 2026 that
