@@ -13,7 +13,7 @@ vco and nov as schematics with junction areas and estimated wire loads, which th
 drawn), **model** (model/turtle_tick_model.sv), **logic** (tick_ctrl's kit-cell netlist in
 Icarus, on the transistor run's clk, run and bias_ok), or **estimate**. Runs:
 
-- Run M: `.ci/run` on a clean clone of bf2475f, 26 December 2026 (`signoff run` on
+- Run M: `.ci/run` on a clean clone of 1d2d6e8, 26 December 2026 (`signoff run` on
   signoff/turtle_tick.toml and signoff/core.toml, CI's options: trapezoidal, reltol 3.3e-4,
   chgtol 1e-16, abstol 1e-14). Every table row below is run M unless it names another run.
 - Run P2: `make model` (the model bench at tt, ss_cold and ff_hot) on the final design, whose

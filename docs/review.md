@@ -2,7 +2,7 @@
 
 Each case of the Design review is covered by a run or a test. Run M is the CI run of 26
 December 2026 that added the model bench and the logic's replay (`.ci/run` in a clean clone of
-bf2475f, `signoff run` on signoff/turtle_tick.toml and signoff/core.toml with the options of
+1d2d6e8, `signoff run` on signoff/turtle_tick.toml and signoff/core.toml with the options of
 signoff/turtle_tick.toml), with the core as drawn and extracted and tick_ctrl's input pins on
 nov's clk; run G is the CI run before the logic (a bench flip-flop's clock pin on clk); run C is
 the sign-off run of 25 December 2026 on the schematic core, before the run latch was changed

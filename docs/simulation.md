@@ -98,7 +98,7 @@ signoff/turtle_tick.toml; its fault then runs the bench's three corners again, t
 ## Cost of each run (run M, the CI run)
 
 Written by benches/simtime.py (`make simtime`) from run M, the CI run of 26 December 2026 that
-added the model bench (`.ci/run` in a clean clone of bf2475f on this machine's 8 cores, with one
+added the model bench (`.ci/run` in a clean clone of 1d2d6e8 on this machine's 8 cores, with one
 tolerance run of the model bench and a few single bench runs beside it for most of its time):
 simulated time from each deck's tran lines (a command bench's decks one by one), CPU time from
 ngspice's analysis time, wall time from the run folder. Its wall time was 3417 s: 2274 s of the
