@@ -13,15 +13,15 @@
 // make model (benches/model.py) fits every parameter at each corner from block runs (core and
 // bias locked to a bench clock at codes 4, 8 and 12, at 1.62 and 1.98 V and at 0, 27 and 70 C;
 // the analog top's start-up for t_first and t_ok) and prints them; the defaults are its tt fit
-// in run P (make model of 26 December 2026).
+// in run P2 (make model of 26 December 2026, docs/datasheet.md).
 `timescale 1ns / 1ps
 module turtle_tick_model #(
-    parameter real F_CORNER_KHZ = 100.21,  // code 8, 1.8 V, 27 C
+    parameter real F_CORNER_KHZ = 100.24,  // code 8, 1.8 V, 27 C
     parameter real S1 = 0.03655,          // trim: relative step a code
-    parameter real S2 = 6.57e-4,          // trim: curvature
-    parameter real KV = -1.50e-3,         // supply: relative change a volt
-    parameter real A1 = 6.64e-5,          // temperature: relative change a kelvin
-    parameter real A2 = -4.36e-6,         // temperature: curvature a kelvin squared
+    parameter real S2 = 6.44e-4,          // trim: curvature
+    parameter real KV = -3.51e-3,         // supply: relative change a volt
+    parameter real A1 = 6.79e-5,          // temperature: relative change a kelvin
+    parameter real A2 = -4.68e-6,         // temperature: curvature a kelvin squared
     parameter real T_FIRST_US = 23.87,    // en to clk's first rising edge
     parameter real T_OK_US = 35.23        // en to bias_ok
 ) (

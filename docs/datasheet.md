@@ -17,8 +17,8 @@ Icarus, on the transistor run's clk, run and bias_ok), or **estimate**. Runs:
   signoff/turtle_tick.toml and signoff/core.toml, CI's options: trapezoidal, reltol 3.3e-4,
   chgtol 1e-16, abstol 1e-14). Every table row below is run M unless it names another run.
 - Run P2: `make model` (the model bench at tt, ss_cold and ff_hot) on the final design, whose
-  model bench runs its block runs beside the whole circuit; run PT, the same at tt with reltol
-  1.1e-4 (docs/simulation.md).
+  model bench runs its block runs beside the whole circuit; run PT, the model bench at tt with
+  reltol 1.1e-4 in its earlier run plan (the block runs one after another, docs/simulation.md).
 - Run X: `make corners` (docs/corners.md), the crossings, on the design before the logic: nov's
   clk then drove a bench flip-flop's clock pin where it now drives tick_ctrl's pins (22 fF more).
 - Run N: `make noise` at tt, the noise estimate.
