@@ -64,7 +64,7 @@ study in docs/simulation.md.
 
 `make layout` draws the core (rcnet, the OTA and the vctrl preset: 245 devices) with one
 klayout.db script, layout/core.py, into build/layout/core.gds: 257.6 x 152.3 um, 0.0392 mm2
-against the architecture's 0.03 mm2 (listed). From the bottom: the res_high_po array (278
+(signoff's core.area_um2 39,218 um2 in run M) against the architecture's 0.03 mm2 (listed). From the bottom: the res_high_po array (278
 columns at 0.9 um, both ends of every resistor at the heads that face the channel above), with
 the four MIM capacitors over it; a channel of metal-2 tracks, one a net; the NMOS row with the
 OTA's input pair in its own n-well; a second channel; the PMOS row. The branch sources stand in

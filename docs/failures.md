@@ -350,3 +350,18 @@ stops at its last value; bias_ok has a synchroniser of its own, and ready rises 
 that has seen bias_ok (on the third edge after bias_ok if that is later). A dip of bias_ok alone
 now drops ready at once and raises it again on the third edge after bias_ok returns, where the
 first design restarted the count.
+
+## The model raised no ready in the model bench's Icarus run
+The model bench's first Icarus run (model with tick_ctrl's new RTL) never raised ready, while the
+logic bench passed. The model set run low in an initial block at time 0, racing tick_ctrl's
+always blocks: the synchroniser missed the fall from x, so rst_n went from x to 1 without a reset
+and the counter stayed x (x + 1 is x). The logic bench escaped it because its run reached
+tick_ctrl through a continuous assignment. Fix: the model's outputs leave x 1 ps after time 0,
+so logic waiting on their edges sees them fall.
+
+## ready counted one cycle early on the replayed logic
+The first replay of the kit-cell netlist on the model bench's whole circuit read ready on cycle
+47 while clk_out's first edge read 49. ready rose at the instant of cycle 48's clk edge in
+Icarus (zero-delay cells), whose 1 ps resolution rounded that instant just below the clk edge
+taken from the transistor data, so "the last clk edge at or before ready" was cycle 47. Fix:
+replay_tb prints clk's edges as the logic saw them, and ready and clk_out are counted on those.
