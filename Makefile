@@ -13,7 +13,7 @@ JOBS ?= 6
 # and the extracted netlist that every bench then simulates in place of core's schematic
 layout: build/layout/core.gds
 
-build/layout/core.gds: layout/core.py blocks/core.sp blocks/rcnet.sp blocks/ota.sp
+build/layout/core.gds: layout/core.py blocks/core.sp blocks/rcnet.sp blocks/rstring.sp blocks/ota.sp
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/core.py $@
 
@@ -50,7 +50,7 @@ typ: pex cells
 # the table goes to docs/corners.md
 corners: pex
 	mkdir -p build
-	$(SIGNOFF) sim benches/crossings.toml short bias ota vcotune novstart mc --samples 0 \
+	$(SIGNOFF) sim benches/crossings.toml short bias ota vcotune novstart mc trim --samples 0 \
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings > build/crossings.log; \
 	  status=$$?; cat build/crossings.log; exit $$status
 	$(PYTHON) benches/corners.py build/crossings build/crossings.log \
@@ -66,6 +66,11 @@ loop-codes: pex
 
 ota loop bias line tempco trim: pex
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# line and tempco on the whole circuit (vco, nov and the ring's supply kick included), outside
+# CI: a cross-check of the core-level line and tempco benches
+linetop tempcotop: pex
+	$(SIGNOFF) sim benches/crossings.toml $@ --corner $(CORNER)
 
 # the model fitted from block runs and compared with the whole circuit, at each corner
 model: pex cells
@@ -93,17 +98,23 @@ logic:
 flow:
 	bash flow/run.sh
 
-# the two sign-off runs side by side (the core's DRC, LVS and extraction are mostly single
-# tools, which the whole IP's benches would otherwise wait for); each one's log is printed
-# whole, and either one's failure fails the target
+# the sign-off runs side by side: the whole IP's on all cores but one, and on the last one the
+# core's (DRC, LVS and extraction are mostly single tools) and then the FET corners' rows
+# (signoff/fetcorners.toml), so that no run shares a core and each keeps to its time limit;
+# each log is printed whole, and any one's failure fails the target
+MAIN_CORES := $(shell n=$$(nproc); [ $$n -gt 2 ] && echo $$((n - 1)) || echo 2)
 test: cells unit check-heads pex
 	mkdir -p build
-	$(SIGNOFF) run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
-	  $(SIGNOFF) run $(CONFIG); status=$$?; \
-	  wait $$core; core_status=$$?; \
+	( $(SIGNOFF) run signoff/core.toml -j 1 > build/signoff_core.log 2>&1; s1=$$?; \
+	  $(SIGNOFF) run signoff/fetcorners.toml -j 1 > build/signoff_fetcorners.log 2>&1; s2=$$?; \
+	  test $$s1 -eq 0 && test $$s2 -eq 0 ) & side=$$!; \
+	  $(SIGNOFF) run $(CONFIG) -j $(MAIN_CORES); status=$$?; \
+	  wait $$side; side_status=$$?; \
 	  echo "--- signoff run signoff/core.toml"; cat build/signoff_core.log; \
-	  test $$status -eq 0 && test $$core_status -eq 0
+	  echo "--- signoff run signoff/fetcorners.toml"; cat build/signoff_fetcorners.log; \
+	  test $$status -eq 0 && test $$side_status -eq 0
 
-# simulated, CPU and wall time of each run of the last sign-off run
+# simulated, CPU and wall time of each run of the last sign-off runs
 simtime:
-	$(PYTHON) benches/simtime.py build/signoff/turtle_tick
+	@for run in turtle_tick fetcorners core; do echo "### $$run"; \
+	  $(PYTHON) benches/simtime.py build/signoff/$$run || exit 1; done

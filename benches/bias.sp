@@ -69,7 +69,7 @@ let iunit_n_na = inf*1e9
 let idd_na = idd*1e9
 let pd_na = ipd*1e9
 print settle_us settle_run_us settle_ramp_us ok_us iref_na iunit_n_na idd_na pd_na
-* cpu time of the analyses, for the simulation table
-rusage time
+* cpu time and time points of the analyses, for the simulation table
+rusage all
 .endc
 .end

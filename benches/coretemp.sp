@@ -6,6 +6,7 @@ turtle-tick coretemp: core-only lock at 0, 35 and 70 C, trim code 8
 .include ../blocks/bias.sp
 .include ../blocks/core.sp
 .include ../blocks/rcnet.sp
+.include ../blocks/rstring.sp
 .include ../blocks/ota.sp
 .include bench_clock.sp
 
@@ -58,7 +59,7 @@ if f_70_khz < fmin
 end
 let shift_pct = (fmax - fmin)/f_35_khz*100
 print f_0_khz f_35_khz f_70_khz shift_pct settle_0_pct settle_35_pct settle_70_pct
-* cpu time of the analyses, for the simulation table
-rusage time
+* cpu time and time points of the analyses, for the simulation table
+rusage all
 .endc
 .end

@@ -7,6 +7,7 @@ turtle-tick loop: frequency-loop gain and phase margin, loop broken at vctrl, tr
 .include ../blocks/bias.sp
 .include ../blocks/core.sp
 .include ../blocks/rcnet.sp
+.include ../blocks/rstring.sp
 .include ../blocks/ota.sp
 .include ../blocks/vco.sp
 .include ../blocks/nov.sp
@@ -61,7 +62,7 @@ let clk = v(clk)
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat x y clk
-* cpu time of the analyses, for the simulation table
-rusage time
+* cpu time and time points of the analyses, for the simulation table
+rusage all
 .endc
 .end

@@ -4,11 +4,13 @@ turtle-tick mc: frequency error from 100 kHz before trim, one mismatch sample, t
 * by the core alone (mirrors, OTA offset, switches); the bench oscillator only closes the loop.
 * run rises at 10 us; frequency over bench-clock cycles 50 to 60 after run, about five loop
 * time constants after the hand-over from the preset; settle_pct compares cycles 40 to 50;
-* 0.9 ms holds 60 cycles down to 70 kHz (the crossings' slowest)
+* 1.0 ms holds 60 cycles at the slowest crossing (78 kHz at ss with res and cap high, 1.62 V,
+* 0 C, where cycle 50 comes at 0.78 ms: the start there is slower than the frequency alone says)
 
 .include ../blocks/bias.sp
 .include ../blocks/core.sp
 .include ../blocks/rcnet.sp
+.include ../blocks/rstring.sp
 .include ../blocks/ota.sp
 .include bench_clock.sp
 
@@ -25,7 +27,7 @@ rt3 t3 vdd 10k
 
 .control
 set num_threads=1
-tran 100n 0.9m 0 200n
+tran 100n 1.0m 0 200n
 meas tran ta when v(ph)=40
 meas tran tb when v(ph)=50
 meas tran tc when v(ph)=60
@@ -33,7 +35,7 @@ let freq_khz = 10 / (tc - tb) / 1e3
 let ferr_pct = freq_khz - 100
 let settle_pct = (10 / (tb - ta) / 1e3 - freq_khz) / freq_khz * 100
 print freq_khz ferr_pct settle_pct
-* cpu time of the analyses, for the simulation table
-rusage time
+* cpu time and time points of the analyses, for the simulation table
+rusage all
 .endc
 .end

@@ -55,10 +55,12 @@ def osc(folder):
     if not en_fall[0] < reenable < en_fall[1]:
         raise cm.MeasureError("en edges out of order")
 
-    # locked window: cycles 100 to 200 after the ramp
-    start, stop = ramp_end + 1.0e-3, ramp_end + 2.0e-3
-    if stop > en_fall[0]:
-        raise cm.MeasureError("locked window runs into the first disable")
+    # locked window: the up to 1 ms before the first disable, from 0.4 ms after the ramp (cycles
+    # 100 to 200 in the 200-cycle record at tt)
+    stop = en_fall[0]
+    start = max(ramp_end + 0.4e-3, stop - 1.0e-3)
+    if stop - start < 0.2e-3:
+        raise cm.MeasureError("the first disable leaves no locked window after the start-up")
     final = cm.frequency(clk_rise, start, stop)
     locked = cm.window(clk_rise, start, stop)
     idd = -cm.average(time, current, locked[0], locked[-1])
@@ -143,21 +145,22 @@ def loop(folder):
         show(f"phase_deg_{int(tone)}", phase)
 
 
-# supply steps of benches/line.sp; each figure is the last 10 cycles before a step or the end;
-# the last level returns to 1.8 V and is compared with the first
-LINE_STEPS = (0.8e-3, 1.35e-3, 1.9e-3)
+# supply steps of benches/line.sp (core on the bench clock) and benches/linetop.sp (the whole
+# circuit); each figure is the last 10 cycles before a step or the end; the last level returns
+# to 1.8 V and is compared with the first
+LINE_STEPS = {"line": (0.6e-3, 0.9e-3, 1.2e-3), "linetop": (0.8e-3, 1.35e-3, 1.9e-3)}
 LINE_LEVELS = (1.8, 1.62, 1.98, 1.8)
 
 
-def line(folder):
-    data = cm.read_wrdata(os.path.join(folder, "line.dat"))
+def line(folder, bench="line"):
+    data = cm.read_wrdata(os.path.join(folder, f"{bench}.dat"))
     time = cm.column(data, "time")
     supply = cm.column(data, "vdd")
     clk = cm.column(data, "clk")
     # half the lowest level: the supply itself ramps from 0 at the start
     rise = cm.crossings(time, clk, 0.5 * min(LINE_LEVELS), True)
     frequencies = []
-    for stop, level in zip(LINE_STEPS + (time[-1],), LINE_LEVELS):
+    for stop, level in zip(LINE_STEPS[bench] + (time[-1],), LINE_LEVELS):
         if abs(np.interp(stop - 20e-6, time, supply) - level) > 0.01:
             raise cm.MeasureError(f"supply is not {level} V before {stop * 1e3:.3g} ms")
         frequencies.append(cm.frequency_before(rise, stop, 10))
@@ -207,7 +210,8 @@ def short(folder):
     show("divide_errors", cm.divide_errors(ring_rise, clk_rise, en_rise[0], time[-1]))
 
 
-BENCHES = {"osc": osc, "loop": loop, "line": line, "tempco": tempco, "short": short}
+BENCHES = {"osc": osc, "loop": loop, "line": line, "linetop": lambda folder: line(folder, "linetop"),
+           "tempco": tempco, "tempcotop": tempco, "short": short}
 
 
 def main(argv):

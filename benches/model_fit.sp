@@ -63,6 +63,6 @@ if tstop > 2.3m
   let fit_f12_khz = f[4]
   print fit_f4_khz fit_f8lo_khz fit_f8hi_khz fit_f12_khz
 end
-rusage time
+rusage all
 .endc
 .end

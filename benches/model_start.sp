@@ -31,6 +31,6 @@ let bias_ok = v(bias_ok)
 set wr_singlescale
 set wr_vecnames
 wrdata start.dat vdd en clk bias_ok
-rusage time
+rusage all
 .endc
 .end

@@ -35,6 +35,6 @@ let bias_ok = v(bias_ok)
 set wr_singlescale
 set wr_vecnames
 wrdata top.dat vdd en clk run bias_ok
-rusage time
+rusage all
 .endc
 .end

@@ -28,6 +28,7 @@ turtle-tick noise: frequency noise and period jitter at trim code 8, a small-sig
 
 .include ../blocks/bias.sp
 .include ../blocks/rcnet.sp
+.include ../blocks/rstring.sp
 .include ../blocks/ota.sp
 .include ../blocks/vco.sp
 
@@ -210,7 +211,7 @@ let share_ota_pct = 100*p_ota/tot2
 let share_vco_pct = 100*p_vco/tot2
 let share_rest_pct = 100 - share_sources_pct - share_string_pct - share_cs_pct - share_ota_pct - share_vco_pct
 print share_sources_pct share_string_pct share_cs_pct share_ota_pct share_vco_pct share_rest_pct
-* cpu time of the analyses, for the simulation table
-rusage time
+* cpu time and time points of the analyses, for the simulation table
+rusage all
 .endc
 .end

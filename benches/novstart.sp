@@ -101,7 +101,7 @@ if nw > 2
   let idd_na = -qa[n-1]/(tl-tf)/1n
 end
 print start_a_us start_b_us phi1_duty_pct gap_ns idd_na
-* cpu time of the analyses, for the simulation table
-rusage time
+* cpu time and time points of the analyses, for the simulation table
+rusage all
 .endc
 .end

@@ -104,7 +104,7 @@ let gain_lo_db = m_gain_lo
 let ugf_lo_hz = m_ugf_lo
 let pm_lo_deg = 180 + m_phase_lo
 print gain_lo_db ugf_lo_hz pm_lo_deg
-* cpu time of the analyses, for the simulation table
-rusage time
+* cpu time and time points of the analyses, for the simulation table
+rusage all
 .endc
 .end

@@ -32,7 +32,7 @@ let highpo_tc_ppm_per_k = (rh70 - rh0)/rh35/70*1e6
 let generic_tc_ppm_per_k = (rg70 - rg0)/rg35/70*1e6
 print highpo_r0_kohm highpo_r35_kohm highpo_r70_kohm highpo_tc_ppm_per_k
 print generic_r0_kohm generic_r35_kohm generic_r70_kohm generic_tc_ppm_per_k
-* cpu time of the analyses, for the simulation table
-rusage time
+* cpu time and time points of the analyses, for the simulation table
+rusage all
 .endc
 .end

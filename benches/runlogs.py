@@ -5,6 +5,7 @@ import re
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+POINTS = re.compile(r"^Transient timepoints = ([0-9]+)\s*$")
 TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.IGNORECASE)
 CSPARAM = re.compile(r"^\s*\.csparam\s+(\w+)\s*=\s*(\S+)", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -75,10 +76,15 @@ def command_decks(folder):
 
 def deck_cost(deck, log):
     """Simulated time (s), CPU time of the analyses (s) and wall time (s) of one deck's run; a
-    tran's stop may be a .csparam of the deck ($&NAME)."""
+    tran's stop may be a .csparam of the deck ($&NAME), and where that is an expression, the
+    value that the deck prints under its name."""
     with open(deck) as handle:
         lines = handle.read().splitlines()
     params = {m.group(1): m.group(2) for m in map(CSPARAM.match, lines) if m}
+    if not os.path.exists(log):
+        raise RunError(f"{deck} has no log")
+    with open(log, errors="replace") as handle:
+        printed = {m.group(1): m.group(2) for m in map(FIGURE.match, handle) if m}
     simulated = 0.0
     for match in filter(None, map(TRAN.match, lines)):
         stop = match.group(2)
@@ -86,9 +92,11 @@ def deck_cost(deck, log):
             if stop[2:] not in params:
                 raise RunError(f"{deck}: tran stops at {stop}, which no .csparam sets")
             stop = params[stop[2:]]
+            if stop.startswith("{"):             # an expression: the deck prints its value
+                if match.group(2)[2:] not in printed:
+                    raise RunError(f"{deck}: tran stops at {stop}, whose value its log does not print")
+                stop = printed[match.group(2)[2:]]
         simulated += number(stop)
-    if not os.path.exists(log):
-        raise RunError(f"{deck} has no log")
     cpu = None
     with open(log, errors="replace") as handle:
         for line in handle:
@@ -98,6 +106,22 @@ def deck_cost(deck, log):
     if cpu is None:
         raise RunError(f"{log} has no analysis time")
     return simulated, cpu, os.path.getmtime(log) - os.path.getmtime(deck)
+
+
+def deck_points(log):
+    """Time points of all the transient analyses of one deck's run (ngspice's rusage counts
+    them over the run)."""
+    if not os.path.exists(log):
+        raise RunError(f"{log} is missing")
+    points = None
+    with open(log, errors="replace") as handle:
+        for line in handle:
+            match = POINTS.match(line)
+            if match:
+                points = int(match.group(1))
+    if points is None:
+        raise RunError(f"{log} has no time points")
+    return points
 
 
 def cost(path):

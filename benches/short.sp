@@ -32,7 +32,7 @@ let idd = i(vsup)
 set wr_singlescale
 set wr_vecnames
 wrdata short.dat vdd en clk ring idd
-* cpu time of the analyses, for the simulation table
-rusage time
+* cpu time and time points of the analyses, for the simulation table
+rusage all
 .endc
 .end

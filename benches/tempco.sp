@@ -1,43 +1,44 @@
 turtle-tick tempco: frequency at 0, 35 and 70 C at 1.8 V, trim code 8, one short lock each
-* each lock starts from en at 10 us; frequency over the last 10 clk cycles before
-* 0.8 ms, about ten loop time constants after the start (benches/measure.py)
+* core and bias as transistors locked to the bench clock, whose phases have nov's gap and edges
+* (see the mc bench); each lock starts from run at 10 us; frequency over the last 10 cycles
+* before 0.7 ms (benches/measure.py), counted on phi1's rising edges.
+* benches/tempcotop.sp runs the same locks on the whole circuit.
 
-.include ../blocks/turtle_tick.sp
-.include tick_ctrl_pins.sp
+.include ../blocks/bias.sp
+.include ../blocks/core.sp
+.include ../blocks/rcnet.sp
+.include ../blocks/rstring.sp
+.include ../blocks/ota.sp
+.include bench_clock.sp
 
-* the supply ramps from 0 in 5 us with en low, so the run starts from the unpowered circuit: a DC
-* solution at full supply can hold run high, bias_ok high and vctrl at the rail, a state that no
-* power-up reaches (seen at ss, 1.98 V, 0 C: 0.7 ms to slew back)
-vsup vdd 0 pwl(0 0 5u 1.8)
-xdut vdd 0 en t0 t1 t2 t3 clk run bias_ok turtle_tick_analog
+.include core_lock.sp
+vsup vdd 0 1.8
+
+* trim code 8 through pin resistance
 rt0 t0 0 10k
 rt1 t1 0 10k
 rt2 t2 0 10k
 rt3 t3 vdd 10k
-xpins 0 clk run bias_ok tick_ctrl_pins
-ven ensrc 0 pwl(0 0 10u 0 10.01u 1.8)
-ren ensrc en 10k
-cen en 0 1p
 
-.save v(clk)
+.save v(vdd) v(phi1)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option temp=0
-tran 50n 0.8m 0 100n
-let clk = v(clk)
+tran 100n 0.7m 0 200n
+let clk = v(phi1)
 wrdata tempco_0.dat clk
 option temp=35
-tran 50n 0.8m 0 100n
-let clk = v(clk)
+tran 100n 0.7m 0 200n
+let clk = v(phi1)
 wrdata tempco_35.dat clk
 option temp=70
-tran 50n 0.8m 0 100n
-let clk = v(clk)
+tran 100n 0.7m 0 200n
+let clk = v(phi1)
 wrdata tempco_70.dat clk
-* cpu time of the analyses, for the simulation table
-rusage time
+* cpu time and time points of the analyses, for the simulation table
+rusage all
 .endc
 .end

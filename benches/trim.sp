@@ -3,11 +3,13 @@ turtle-tick trim: frequency at each trim code 0 to 15, codes stepped inside one 
 * since the locked frequency is set by the core alone (see the mc bench).
 * code 0 for 0.85 ms from run at 10 us (the start-up at ss_cold included), then one code
 * each 0.3 ms; frequency over the last 5 whole cycles of each code, counted on the bench
-* clock's phase (f_codeN_khz); best_err_pct from 100 kHz, min_step_pct between adjacent codes
+* clock's phase (f_codeN_khz); best_err_pct from 100 kHz, min_step_pct between adjacent codes,
+* spare_pct the smaller margin of codes 0 and 15 beyond 100 kHz
 
 .include ../blocks/bias.sp
 .include ../blocks/core.sp
 .include ../blocks/rcnet.sp
+.include ../blocks/rstring.sp
 .include ../blocks/ota.sp
 .include bench_clock.sp
 
@@ -45,6 +47,13 @@ let err = abs(f / 100 - 1) * 100
 let best_err_pct = vecmin(err)
 let step = (f[1,15] - f[0,14]) / f[0,14] * 100
 let min_step_pct = vecmin(step)
+* room left at the trim's ends: code 0 at least this far below 100 kHz, code 15 above it
+let spare_low = 100 - f[0]
+let spare_high = f[15] - 100
+let spare_pct = spare_low
+if spare_high < spare_low
+  let spare_pct = spare_high
+end
 let f_code0_khz = f[0]
 let f_code1_khz = f[1]
 let f_code2_khz = f[2]
@@ -62,8 +71,8 @@ let f_code13_khz = f[13]
 let f_code14_khz = f[14]
 let f_code15_khz = f[15]
 print f_code0_khz f_code1_khz f_code2_khz f_code3_khz f_code4_khz f_code5_khz f_code6_khz f_code7_khz f_code8_khz f_code9_khz f_code10_khz f_code11_khz f_code12_khz f_code13_khz f_code14_khz f_code15_khz
-print best_err_pct min_step_pct
-* cpu time of the analyses, for the simulation table
-rusage time
+print best_err_pct min_step_pct spare_pct
+* cpu time and time points of the analyses, for the simulation table
+rusage all
 .endc
 .end

@@ -75,7 +75,7 @@ while k < 4
   let k = k + 1
 end
 print f_khz_1 f_khz_2 f_khz_3 f_khz_4 f_khz_5 k_ring_pv idd_na vctrl_200k
-* cpu time of the analyses, for the simulation table
-rusage time
+* cpu time and time points of the analyses, for the simulation table
+rusage all
 .endc
 .end

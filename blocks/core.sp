@@ -20,19 +20,16 @@ xi4p preset presetb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 p
 * power-down grounds vctrl
 xgv vctrl runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* preset: two replicas of the vco's tuning device and degeneration, fed from vbp
-* until bias_ok; four units (100 nA, twice the tuning current at 2f) let them
-* charge the Miller capacitor on vctrl within the preset
-xrs1 rs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs2 rs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs3 rs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs4 rs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* preset: a replica of the vco's tuning device and degeneration, four times its width at a
+* quarter of its resistance, fed from vbp until bias_ok; eight units (200 nA, four times the
+* tuning current at 2f) put the vco's own vgs and drop on vrep and charge the Miller capacitor on
+* vctrl within the preset. It carries current only while the preset lasts.
+xrs rs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrsw vrep presetb rs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrt1 vrep vrep vdeg1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrd1 vdeg1 vss vss sky130_fd_pr__res_high_po w=0.35 l=4800
-xrt2 vrep vrep vdeg2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrd2 vdeg2 vss vss sky130_fd_pr__res_high_po w=0.35 l=4800
-xrg vrep vctrl preset presetb vdd vss rcnet_tg
+xrt vrep vrep vdeg vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrd vdeg vss vss sky130_fd_pr__res_high_po w=0.35 l=1200
+xrgn vrep preset vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrgp vrep presetb vctrl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends core
 

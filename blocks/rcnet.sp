@@ -40,74 +40,9 @@ xmc7b vc vbp mc7 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps
 xmc8a mc8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc8b vc vbp mc8 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* resistor string, w = 0.35
-* taps at R8*1.037^(8-code) above ground, R8 = 2.03 Mohm/(1 + itc/I) = 1.91 Mohm, with
-* itc/I = 0.062 at tt and 27 C (read from the locked frequency); 995 ohm/um body, 480 ohm a head
-* each segment is two series halves, the two columns the layout draws, so their four heads are
-* simulated: a half is l/2 - 0.483 um of the one-piece length l
-* the bottom 16 units (92.6 kohm each) form R(15)
-xrt0a vr rt0m vss sky130_fd_pr__res_high_po w=0.35 l=44.872
-xrt0b rt0m tap1 vss sky130_fd_pr__res_high_po w=0.35 l=44.872
-xrt1a tap1 rt1m vss sky130_fd_pr__res_high_po w=0.35 l=43.237
-xrt1b rt1m tap2 vss sky130_fd_pr__res_high_po w=0.35 l=43.237
-xrt2a tap2 rt2m vss sky130_fd_pr__res_high_po w=0.35 l=41.662
-xrt2b rt2m tap3 vss sky130_fd_pr__res_high_po w=0.35 l=41.662
-xrt3a tap3 rt3m vss sky130_fd_pr__res_high_po w=0.35 l=40.142
-xrt3b rt3m tap4 vss sky130_fd_pr__res_high_po w=0.35 l=40.142
-xrt4a tap4 rt4m vss sky130_fd_pr__res_high_po w=0.35 l=38.677
-xrt4b rt4m tap5 vss sky130_fd_pr__res_high_po w=0.35 l=38.677
-xrt5a tap5 rt5m vss sky130_fd_pr__res_high_po w=0.35 l=37.262
-xrt5b rt5m tap6 vss sky130_fd_pr__res_high_po w=0.35 l=37.262
-xrt6a tap6 rt6m vss sky130_fd_pr__res_high_po w=0.35 l=35.897
-xrt6b rt6m tap7 vss sky130_fd_pr__res_high_po w=0.35 l=35.897
-xrt7a tap7 rt7m vss sky130_fd_pr__res_high_po w=0.35 l=34.582
-xrt7b rt7m tap8 vss sky130_fd_pr__res_high_po w=0.35 l=34.582
-xrt8a tap8 rt8m vss sky130_fd_pr__res_high_po w=0.35 l=33.312
-xrt8b rt8m tap9 vss sky130_fd_pr__res_high_po w=0.35 l=33.312
-xrt9a tap9 rt9m vss sky130_fd_pr__res_high_po w=0.35 l=32.092
-xrt9b rt9m tap10 vss sky130_fd_pr__res_high_po w=0.35 l=32.092
-xrt10a tap10 rt10m vss sky130_fd_pr__res_high_po w=0.35 l=30.912
-xrt10b rt10m tap11 vss sky130_fd_pr__res_high_po w=0.35 l=30.912
-xrt11a tap11 rt11m vss sky130_fd_pr__res_high_po w=0.35 l=29.772
-xrt11b rt11m tap12 vss sky130_fd_pr__res_high_po w=0.35 l=29.772
-xrt12a tap12 rt12m vss sky130_fd_pr__res_high_po w=0.35 l=28.677
-xrt12b rt12m tap13 vss sky130_fd_pr__res_high_po w=0.35 l=28.677
-xrt13a tap13 rt13m vss sky130_fd_pr__res_high_po w=0.35 l=27.622
-xrt13b rt13m tap14 vss sky130_fd_pr__res_high_po w=0.35 l=27.622
-xrt14a tap14 rt14m vss sky130_fd_pr__res_high_po w=0.35 l=26.602
-xrt14b rt14m tap15 vss sky130_fd_pr__res_high_po w=0.35 l=26.602
-xru1a tap15 ru1m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru1b ru1m u1 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru2a u1 ru2m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru2b ru2m u2 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru3a u2 ru3m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru3b ru3m u3 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru4a u3 ru4m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru4b ru4m u4 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru5a u4 ru5m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru5b ru5m u5 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru6a u5 ru6m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru6b ru6m u6 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru7a u6 ru7m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru7b ru7m u7 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru8a u7 ru8m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru8b ru8m u8 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru9a u8 ru9m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru9b ru9m u9 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru10a u9 ru10m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru10b ru10m u10 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru11a u10 ru11m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru11b ru11m u11 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru12a u11 ru12m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru12b ru12m u12 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru13a u12 ru13m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru13b ru13m u13 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru14a u13 ru14m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru14b ru14m u14 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru15a u14 ru15m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru15b ru15m u15 vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru16a u15 ru16m vss sky130_fd_pr__res_high_po w=0.35 l=45.592
-xru16b ru16m vss vss sky130_fd_pr__res_high_po w=0.35 l=45.592
+* resistor string, w = 1 (blocks/rstring.sp): 1.1 % of its value moves with the FET corner's
+* poly CD, which itc's narrow pmos outputs cancel; taps at R8*1.038^(8-code) above ground
+xstr vr tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss rstring
 
 * trim and run complements, static: long L for low leakage
 xit0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -121,38 +56,39 @@ xit3p t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 xirn runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xirp runb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* tap mux, 4-level transmission-gate tree, code = t3 t2 t1 t0
-* it carries no current, so on-resistance sets nothing; L = 0.5 for low leakage
-xa0 vr a0 t0b t0 vdd vss rcnet_tg
-xa1 tap1 a0 t0 t0b vdd vss rcnet_tg
-xa2 tap2 a1 t0b t0 vdd vss rcnet_tg
-xa3 tap3 a1 t0 t0b vdd vss rcnet_tg
-xa4 tap4 a2 t0b t0 vdd vss rcnet_tg
-xa5 tap5 a2 t0 t0b vdd vss rcnet_tg
-xa6 tap6 a3 t0b t0 vdd vss rcnet_tg
-xa7 tap7 a3 t0 t0b vdd vss rcnet_tg
-xa8 tap8 a4 t0b t0 vdd vss rcnet_tg
-xa9 tap9 a4 t0 t0b vdd vss rcnet_tg
-xa10 tap10 a5 t0b t0 vdd vss rcnet_tg
-xa11 tap11 a5 t0 t0b vdd vss rcnet_tg
-xa12 tap12 a6 t0b t0 vdd vss rcnet_tg
-xa13 tap13 a6 t0 t0b vdd vss rcnet_tg
-xa14 tap14 a7 t0b t0 vdd vss rcnet_tg
-xa15 tap15 a7 t0 t0b vdd vss rcnet_tg
-xb0 a0 b0 t1b t1 vdd vss rcnet_tg
-xb1 a1 b0 t1 t1b vdd vss rcnet_tg
-xb2 a2 b1 t1b t1 vdd vss rcnet_tg
-xb3 a3 b1 t1 t1b vdd vss rcnet_tg
-xb4 a4 b2 t1b t1 vdd vss rcnet_tg
-xb5 a5 b2 t1 t1b vdd vss rcnet_tg
-xb6 a6 b3 t1b t1 vdd vss rcnet_tg
-xb7 a7 b3 t1 t1b vdd vss rcnet_tg
-xc0 b0 c0 t2b t2 vdd vss rcnet_tg
-xc1 b1 c0 t2 t2b vdd vss rcnet_tg
-xc2 b2 c1 t2b t2 vdd vss rcnet_tg
-xc3 b3 c1 t2 t2b vdd vss rcnet_tg
-xd0 c0 vtap t3b t3 vdd vss rcnet_tg
-xd1 c1 vtap t3 t3b vdd vss rcnet_tg
+* tap mux, 4-level tree of nmos pass gates, code = t3 t2 t1 t0
+* the taps sit below 0.3 V, so an nmos alone passes them; no current flows, so on-resistance
+* sets nothing; L = 0.5 for low leakage
+xa0 vr t0b a0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa1 tap1 t0 a0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa2 tap2 t0b a1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa3 tap3 t0 a1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa4 tap4 t0b a2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa5 tap5 t0 a2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa6 tap6 t0b a3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa7 tap7 t0 a3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa8 tap8 t0b a4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa9 tap9 t0 a4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa10 tap10 t0b a5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa11 tap11 t0 a5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa12 tap12 t0b a6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa13 tap13 t0 a6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa14 tap14 t0b a7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa15 tap15 t0 a7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb0 a0 t1b b0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb1 a1 t1 b0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb2 a2 t1b b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb3 a3 t1 b1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb4 a4 t1b b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb5 a5 t1 b2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb6 a6 t1b b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb7 a7 t1 b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc0 b0 t2b c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc1 b1 t2 c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc2 b2 t2b c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc3 b3 t2 c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd0 c0 t3b vtap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1 c1 t3 vtap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sampled capacitor, 49.57 x 49.57 um (4.94 pF), bottom plate grounded: with the drawn core's
 * wiring on cs (about 50 fF) it lands at code 8 where 50 x 50 um did on the schematic, which
@@ -172,9 +108,3 @@ xcft vtap vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 xgr vr runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends rcnet
-
-* transmission gate: a b, gate of the nfet, gate of the pfet
-.subckt rcnet_tg a b gn gp vdd vss
-xn a gn b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp a gp b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends rcnet_tg

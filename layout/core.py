@@ -22,10 +22,10 @@ import sys
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCHEMATIC = ["blocks/core.sp", "blocks/rcnet.sp", "blocks/ota.sp"]
+SCHEMATIC = ["blocks/core.sp", "blocks/rcnet.sp", "blocks/rstring.sp", "blocks/ota.sp"]
 PORTS = "vdd vss run vbp itc bias_ok phi1 phi1b phi2 phi2b t0 t1 t2 t3 vctrl".split()
 PITCH = 0.5                     # metal-2 track pitch
-RPITCH = 0.9                    # resistor column pitch
+RGAP = 0.55                     # between resistor columns
 
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
           "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
@@ -173,24 +173,32 @@ def wells(x0, x1, ytop, pdev, tie, ch):
 
 # ---------------------------------------------------------------- resistors and capacitors
 def resistor(x0, chain, ytop):
-    """A series chain [(name, columns), ...] from x0, heads at ytop (the channel side); columns
-    join alternately at the far and near heads, so both ends of the chain are at ytop."""
-    cols = [(nm, DEV[nm][2]["l"] / n) for nm, n in chain for _ in range(n)]
+    """A series chain [(name, columns), ...] whose first column's left edge is x0, heads at ytop
+    (the channel side); columns join alternately at the far and near heads, so both ends of the
+    chain are at ytop. Returns the next chain's left edge."""
+    cols = [(nm, DEV[nm][2]["l"] / n, DEV[nm][2]["w"]) for nm, n in chain for _ in range(n)]
+    centres, x = [], x0
+    for _, _, w in cols:
+        centres.append(x + w / 2)
+        x += w + RGAP
     ybot = ytop
-    for j, (nm, piece) in enumerate(cols):
-        cx = x0 + RPITCH * j
+    for j, (nm, piece, w) in enumerate(cols):
+        cx = centres[j]
         yb = ytop - 4.16 - piece
         ybot = min(ybot, yb)
-        box("poly", cx - 0.175, yb, cx + 0.175, ytop)
-        box("polyres", cx - 0.175, yb + 2.08, cx + 0.175, ytop - 2.08)
-        box("npc", cx - 0.27, yb - 0.095, cx + 0.27, ytop + 0.095)
+        box("poly", cx - w / 2, yb, cx + w / 2, ytop)
+        box("polyres", cx - w / 2, yb + 2.08, cx + w / 2, ytop - 2.08)
+        box("npc", cx - w / 2 - 0.095, yb - 0.095, cx + w / 2 + 0.095, ytop + 0.095)
+        slots = max(1, int(0.5 + (w - 0.33) / 0.36))
         for yh in (ytop - 2.08, yb + 0.08):
-            box("licon", cx - 0.095, yh, cx + 0.095, yh + 2.0)
-            box("li", cx - 0.175, yh - 0.08, cx + 0.175, yh + 2.08)
+            for k in range(slots):
+                sx = cx + 0.5 * (k - (slots - 1) / 2)
+                box("licon", sx - 0.095, yh, sx + 0.095, yh + 2.0)
+            box("li", cx - w / 2, yh - 0.08, cx + w / 2, yh + 2.08)
         if j < len(cols) - 1:                                 # series joins, alternately
             yj = max(yb, ytop - 4.16 - cols[j + 1][1]) + 0.6 if j % 2 == 0 else ytop - 1.4
-            box("li", cx, yj, cx + RPITCH, yj + 0.8)
-    ends = ((DEV[chain[0][0]][1][0], x0), (DEV[chain[-1][0]][1][1], x0 + RPITCH * (len(cols) - 1)))
+            box("li", cx, yj, centres[j + 1], yj + 0.8)
+    ends = ((DEV[chain[0][0]][1][0], centres[0]), (DEV[chain[-1][0]][1][1], centres[-1]))
     for net, cx in ends:
         for k in range(6):
             sq("mcon", cx, ytop - 1.985 + 0.36 * k, 0.17)
@@ -201,14 +209,20 @@ def resistor(x0, chain, ytop):
         sq("via2", cx, ytop + 0.5, 0.2)
         sq("met3", cx, ytop + 0.5, 0.4)
         PINS["B"].append((net, cx, "m3"))
-    return x0 + RPITCH * len(cols), ybot
+    return x, ybot, centres[0] - cols[0][2] / 2, centres[-1] + cols[-1][2] / 2
 
 
 def mim(x0, y0, name, ytop, taken):
     """Capacitor with capm from x0, y0; bottom-plate contacts in a met4 strip on its right;
-    both plates strapped on met4 to risers at ytop + 0.5."""
+    both plates strapped on met4 to risers at ytop + 0.5. Returns None, drawing nothing, where
+    a riser cannot be placed."""
     _, (t, b), p = DEV[name]
     w, l = p["w"], p["l"]
+    places = []
+    for lo, hi in ((x0 + w + 1.4, x0 + w + 1.8), (x0 + 2, x0 + w - 2)):
+        places.append(free_x(lo, hi, taken + places))
+        if places[-1] is None:
+            return None
     box("capm", x0, y0, x0 + w, y0 + l)
     box("met3", x0 - 0.2, y0 - 0.2, x0 + w + 2.2, y0 + l + 0.2)
     # top plate: capm itself; met4 only on a strip along the edge toward the channel, since
@@ -224,8 +238,7 @@ def mim(x0, y0, name, ytop, taken):
         box("via3", x0 + w + 1.5, yv, x0 + w + 1.7, yv + 0.2)
         yv += 0.4
     box("met4", x0 + w + 1.3, y0 - 0.1, x0 + w + 1.9, y0 + l + 0.1)
-    for net, lo, hi in ((b, x0 + w + 1.4, x0 + w + 1.8), (t, x0 + 2, x0 + w - 2)):
-        x = free_x(lo, hi, taken)
+    for net, x in zip((b, t), places):
         taken.append(x)
         box("met4", x - 0.2, y0 + l - 1.0, x + 0.2, ytop + 0.7)
         sq("via3", x, ytop + 0.5, 0.2)
@@ -241,7 +254,7 @@ def free_x(lo, hi, taken, gap=0.9):
         if all(abs(x - u) >= gap for u in taken):
             return x
         x += 0.05
-    sys.exit(f"core.py: no free riser place between {lo:.2f} and {hi:.2f}")
+    return None
 
 
 # ---------------------------------------------------------------- row orders
@@ -254,7 +267,7 @@ for k, br in enumerate("rccrrccrrccrrccr"):
     src += [f"xrc_xm{br}{k // 2 + 1}a", f"xrc_xm{br}{k // 2 + 1}b"]
 rowA = src + [n for n in pf if n not in src]
 loads = ["xota_xload_diode", "xota_xload_out", "xota_xload_out2", "xota_xload_diode2"]
-rowB = [n for n in nf if n not in loads] + loads
+rowB = [f for n in nf if n not in loads for f in ([(n, 4)] * 4 if n == "xrt" else [n])] + loads  # replica: 8 um fingers
 pairs = [(pair[i], 4) for i in (0, 1, 1, 0, 1, 0, 0, 1)]  # A B B A B A A B, 3 um fingers
 XL = 1.0
 
@@ -268,26 +281,35 @@ p0, p1, topP = section(b1 + 2.5, pairs, "B")
 hB = max(wells(b0, b1, max(topB, topP), False, "vss", "B"),
          wells(p0, p1, max(topB, topP), True, "xota_tail", "B"))
 
-# row C: resistors left to right, the string's 16 units and 15 trimmed segments interleaved
+# row C: resistors left to right, the string's 17 units and 15 trimmed segments interleaved;
+# each string device is one column
 cur = cellC
-units = [f"xrc_xru{i}" for i in range(1, 17)]
-trims = [f"xrc_xrt{i}" for i in range(15)]
-string = [r for pr in zip(units, trims + [None]) for r in pr if r]
-chains = [[(r + "a", 1), (r + "b", 1)] for r in string]   # each segment: two halves, two columns
-chains += [[("xota_xnull", 64)], [("xrd1", 76)], [("xrd2", 76)]]
+
+
+def columns_of(prefix):
+    return [(n, 1) for n in sorted((n for n in DEV if n.startswith(prefix + "c")),
+                                   key=lambda n: int(n[len(prefix) + 1:]))]
+
+
+units = [columns_of(f"xrc_xstr_xru{i}") for i in range(1, 18)]
+trims = [columns_of(f"xrc_xstr_xrt{i}") for i in range(15)]
+chains = [c for pr in zip(units, trims + [None] * 2) for c in pr if c]
+chains += [[("xota_xnull", 64)], [("xrd", 20)]]
 hC = 74.0
-x, ybot = XL + 0.8, hC
+x, ybot = XL + 0.8 - 0.175, hC
+left = x
 for chain in chains:
-    x, yb = resistor(x, chain, hC)
+    x, yb, _, right = resistor(x, chain, hC)
     ybot = min(ybot, yb)
-first, last = XL + 0.8, x - RPITCH                       # outer column centres
-box("rpm", first - 0.635, ybot - 0.2, last + 0.635, hC + 0.2)
-box("psdm", first - 0.285, ybot - 0.11, last + 0.285, hC + 0.11)
+box("rpm", left - 0.46, ybot - 0.2, right + 0.46, hC + 0.2)
+box("psdm", left - 0.11, ybot - 0.11, right + 0.11, hC + 0.11)
 taken = [px for _, px, lay in PINS["B"] if lay == "m3"]
 x = XL + 1.0
 for c in ("xrc_xcfc", "xrc_xcft", "xrc_xcs", "xota_xmiller"):
-    x = mim(x, 1.0, c, hC, taken) + 3.5
-width = max(a1, p1, x, last + 0.6) + 1.0
+    while (end := mim(x, 1.0, c, hC, taken)) is None:      # step past a resistor's riser
+        x += 0.1
+    x = end + 3.5
+width = max(a1, p1, x, right + 0.425) + 1.0
 
 # ---------------------------------------------------------------- channels
 nets_in = {ch: {n for n, _, _ in PINS[ch]} for ch in "AB"}
@@ -296,8 +318,8 @@ taken = [px for n, px, lay in PINS["B"] if lay == "m3"]
 for n in sorted(nets_in["A"] & nets_in["B"]):   # a riser near the middle of the net's pins
     xs = sorted(px for ch in "AB" for m, px, _ in PINS[ch] if m == n)
     mid = xs[len(xs) // 2]
-    risers[n] = min((free_x(c, width, taken) for c in (mid, mid - 10, mid - 20, mid - 40, 0.5)
-                     if c >= 0.5), key=lambda u: abs(u - mid))
+    risers[n] = min((u for u in (free_x(c, width, taken) for c in (mid, mid - 10, mid - 20, mid - 40, 0.5)
+                                 if c >= 0.5) if u is not None), key=lambda u: abs(u - mid))
     taken.append(risers[n])
 
 

@@ -214,12 +214,12 @@ def test_frequency_before_takes_the_cycles_before_the_step_only():
         cm.frequency_before(rise, 0.05e-3, 10)
 
 
-def write_line(path, rates, stop=2.45e-3):
-    """line.dat with the supply ramping from 0 to 1.8 V in 5 us as in the bench, then at 1.8, 1.62,
+def write_line(path, rates, stop=1.5e-3):
+    """line.dat with the supply ramping from 0 to 1.8 V in 5 us as in the whole-circuit bench, then at 1.8, 1.62,
     1.98 and 1.8 V, and the clock at the given rates."""
     import measure
 
-    steps = measure.LINE_STEPS
+    steps = measure.LINE_STEPS["line"]
     levels = (1.8, 1.62, 1.98, 1.8)
     edges = [10e-6]
     while edges[-1] < stop:
@@ -262,7 +262,7 @@ def test_line_missing_or_short_data_fails(tmp_path):
 
     with pytest.raises(cm.MeasureError):
         measure.line(str(tmp_path))
-    write_line(tmp_path / "line.dat", (100e3, 99.5e3, 100.2e3, 100e3), stop=1.6e-3)
+    write_line(tmp_path / "line.dat", (100e3, 99.5e3, 100.2e3, 100e3), stop=1.0e-3)
     with pytest.raises(cm.MeasureError):
         measure.line(str(tmp_path))
 

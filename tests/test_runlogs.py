@@ -95,3 +95,27 @@ def test_corners_verdicts_copied_and_required(tmp_path):
         corners.verdicts(str(log))
     with pytest.raises(OSError):
         corners.verdicts(str(tmp_path / "absent.log"))
+
+
+def test_time_points_known_answer_and_missing(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Transient timepoints = 1125\nTotal analysis time (seconds) = 1\n"
+                   "Transient timepoints = 2250\nTotal analysis time (seconds) = 2\n")
+    assert runlogs.deck_points(str(log)) == 2250                 # counted over the run: the last
+    log.write_text("Total analysis time (seconds) = 2\n")
+    with pytest.raises(runlogs.RunError):
+        runlogs.deck_points(str(log))
+    log.write_text("Transient timepoints = many\n")
+    with pytest.raises(runlogs.RunError):
+        runlogs.deck_points(str(log))
+    with pytest.raises(runlogs.RunError):
+        runlogs.deck_points(str(tmp_path / "none.log"))
+
+
+def test_expression_stop_read_from_the_printed_value(tmp_path):
+    deck = "t\n.param tarm1 = {long ? 2.2m : 0.9m}\n.csparam tstop = {tarm1 + 0.8m}\n.control\ntran 50n $&tstop 0 100n\nprint tstop\n.endc\n"
+    path = make_run(tmp_path, "osc", "ss_cold", deck, "tstop = 1.700000e-03\nTotal analysis time (seconds) = 600\n")
+    assert runlogs.cost(str(path))[:2] == pytest.approx((1.7e-3, 600))
+    (path / "run.log").write_text("Total analysis time (seconds) = 600\n")
+    with pytest.raises(runlogs.RunError):
+        runlogs.cost(str(path))

@@ -5,10 +5,15 @@ power-management chip in SKY130 (sky130A). It runs from 1.62 to 1.98 V over 0 to
 specified under 1 uA. A frequency-locked loop makes a switched MIM capacitor draw the same
 current as a resistor at the same voltage, so the period is set by R and C alone:
 
-    f = (I_C / I_R) / (R_tap * Cs)        R_tap = 2.03 Mohm at code 8, Cs = 5.03 pF
+    f = K / ((1 + itc / I) * R_tap * Cs)      R_tap = 1.740 Mohm at code 8, Cs = 4.99 pF
 
-Two matched PMOS sources feed the res_high_po string (node vr, tapped by the trim into vtap)
-and the sampled node vc, from which Cs takes Cs * V(vc) once a cycle. The OTA integrates
+Two matched PMOS sources of I = 100 nA feed the res_high_po string (node vr, tapped by the trim
+into vtap) and the sampled node vc, from which Cs takes Cs * V(vc) once a cycle. bias adds itc
+(about 0.17 I at tt and 27 C) to the string's current: its slope cancels the resistor's
+temperature coefficient, and its FET-corner dependence cancels the string's, since the kit's
+combined models move res_high_po's width with the FET corner's poly CD. K = 1.019 is the sampled
+loop's correction, measured on the whole circuit at tt; blocks/rstring.py types out the string
+from these figures. The OTA integrates
 V(vc) - V(vtap) into vctrl, the vco runs at twice the clock, and nov divides it by two into the
 non-overlapping phases that switch Cs.
 
@@ -62,14 +67,16 @@ study in docs/simulation.md.
 
 ![core layout](docs/core_layout.png)
 
-`make layout` draws the core (rcnet, the OTA and the vctrl preset: 245 devices) with one
-klayout.db script, layout/core.py, into build/layout/core.gds: 257.6 x 152.3 um, 0.0392 mm2
-(signoff's core.area_um2 39,218 um2 in run M) against the architecture's 0.03 mm2 (listed). From the bottom: the res_high_po array (278
-columns at 0.9 um, both ends of every resistor at the heads that face the channel above), with
-the four MIM capacitors over it; a channel of metal-2 tracks, one a net; the NMOS row with the
+`make layout` draws the core (rcnet, the OTA and the vctrl preset: 276 devices) with one
+klayout.db script, layout/core.py, into build/layout/core.gds: 274.7 x 139.3 um, 0.0383 mm2
+(signoff's core.area_um2 38,260 um2), within the 0.045 mm2 that the architecture allows the
+core with a wider string, above its first aim of 0.03 mm2 (listed). From the bottom: the
+res_high_po array (the string's 128 w = 1 columns, the OTA's nulling resistor and the preset's
+degeneration in w = 0.35 columns, both ends of every resistor at the heads that face the channel
+above), with the four MIM capacitors over it; a channel of metal-2 tracks, one a net; the NMOS row with the
 OTA's input pair in its own n-well; a second channel; the PMOS row. The branch sources stand in
 R C C R order and the input pair's eight 3 um fingers in A B B A B A A B order, so each pair
-shares one centroid; the string's 16 units and 15 trimmed segments alternate along the array.
+shares one centroid; the string's 17 units and 15 trimmed segments alternate along the array.
 Ports are labelled on metal 2 in the top cell. `make lvs` runs KLayout's and Magic's DRC and
 Magic and netgen's LVS through signoff (signoff/core.toml, kind analog); `make pex` writes Magic's
 netlist and the one the benches simulate, with couplings under 1 fF lumped to ground
@@ -128,10 +135,11 @@ on the pending list.
 
     make typ     # the whole circuit through a 0.2 ms supply ramp, 200 cycles and the start cases
     make test    # the unit tests, the layout with its head check and extraction, then signoff run
-                 # on signoff/turtle_tick.toml and on signoff/core.toml
+                 # on signoff/turtle_tick.toml, and beside it on signoff/core.toml and
+                 # signoff/fetcorners.toml (the FET corners at fixed R and C, the extreme crossings)
     make layout  # build/layout/core.gds; make lvs and make pex check and extract it
-    make corners # every block's shortest bench and a short whole-circuit run at the crossings,
-                 # outside CI (about 30 minutes on 8 cores); writes docs/corners.md
+    make corners # every block's shortest bench, the trim and a short whole-circuit run at the
+                 # crossings, outside CI; writes docs/corners.md
     make simtime # simulated, CPU and wall time of each run of the last sign-off run
     make logic   # tick_ctrl in Icarus: the self-checking bench around the model, the reset test
     make flow    # tick_ctrl through the stock OpenROAD flow into build/flow, slack and violations
@@ -142,15 +150,17 @@ on the pending list.
 
 `make ota`, `make loop`, `make mc` and the other bench names run one bench at tt
 (CORNER=ss_cold or ff_hot for the others). `make loop-codes` runs the loop bench at trim
-codes 0 and 15, which CI does not.
+codes 0 and 15, which CI does not. CI's line and tempco benches lock core and bias to the bench
+clock; `make linetop` and `make tempcotop` run the same supply steps and temperatures on the
+whole circuit, outside CI.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| blocks/ | one hand-written SPICE subcircuit a block: bias, rcnet, ota, core, vco, nov, and the top levels turtle_tick_analog and turtle_tick; tick_ctrl.sp, the logic on kit cells, is generated by flow/cells.sh |
+| blocks/ | one hand-written SPICE subcircuit a block: bias, rcnet, ota, core, vco, nov, and the top levels turtle_tick_analog and turtle_tick; rstring.sp, rcnet's trimmed string, is generated by blocks/rstring.py, and tick_ctrl.sp, the logic on kit cells, by flow/cells.sh |
 | benches/ | ngspice decks, one a bench, the bench oscillator that locks the core alone (bench_clock.sp, set up by core_lock.sp), tick_ctrl's pin load (tick_ctrl_pins.sp), the crossings and noise configurations (crossings.toml, noise.toml), the model bench (model.py with model_fit.sp, model_start.sp, model_top.sp, model_tb.sv), the logic replay (logicreplay.py, replay_tb.sv), the datasheet's plots (datasheet.py), and the measurement code that reads the decks' data and run folders (clockmeas.py, measure.py, runlogs.py, corners.py, simtime.py) |
-| signoff/ | the sign-off configurations (turtle_tick.toml for the whole IP, core.toml for the drawn core), the locked limits (copied unchanged) and the pending list |
+| signoff/ | the sign-off configurations (turtle_tick.toml for the whole IP, core.toml for the drawn core, fetcorners.toml for the FET corners at fixed R and C and the trim at the extreme crossings), the locked limits (copied unchanged) and the pending list |
 | rtl/ | tick_ctrl.sv, the logic (synthesisable SystemVerilog) |
 | model/ | turtle_tick_model.sv, the real-number model for chip simulations |
 | flow/ | the logic's flow: config.mk for the stock OpenROAD flow, the SDC, two hooks and run.sh; cells.sh and verilog_to_spice.py map the logic onto kit cells for the SPICE top level |

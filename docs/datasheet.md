@@ -30,7 +30,7 @@ Icarus, on the transistor run's clk, run and bias_ok), or **estimate**. Runs:
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | high starts the stopped clock at once; low is taken only while clk is low, so the clock always stops low |
-| t0 .. t3 | input | static trim code, t3 the MSB; a higher code gives a higher frequency, 3.6 % a code |
+| t0 .. t3 | input | static trim code, t3 the MSB; a higher code gives a higher frequency, 3.8 % a code |
 | clk_out | output | 100 kHz, 50 % duty, whole pulses only: held low until ready |
 | ready | output | high from cycle 48 after en (clk_out's first pulse is cycle 49); low at once while the oscillator or its reference is down |
 
@@ -208,7 +208,7 @@ corner, so the estimate is given at tt only.
 
 | part | area | source |
 |---|---|---|
-| core (rcnet, OTA, preset: 245 devices), drawn | 257.6 x 152.3 um = 0.0392 mm2 (signoff core.area_um2 39,218) | run M, signoff/core.toml; budget 0.03 mm2, listed |
+| core (rcnet, OTA, preset: 276 devices), drawn | 274.7 x 139.3 um = 0.0383 mm2 (signoff core.area_um2 38,260) | run Z, signoff/core.toml; within the 0.045 mm2 allowed the drawn core, above the first aim of 0.03 mm2 (listed) |
 | tick_ctrl (27 cells from Yosys; placed and routed by the stock flow) | 646.9 um2 of cells in a 60 x 60 um die | `make flow` (flow/run.sh) |
 | bias, vco, nov | not drawn | |
 

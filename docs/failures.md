@@ -365,3 +365,73 @@ The first replay of the kit-cell netlist on the model bench's whole circuit read
 Icarus (zero-delay cells), whose 1 ps resolution rounded that instant just below the clk edge
 taken from the transistor data, so "the last clk edge at or before ready" was cycle 47. Fix:
 replay_tb prints clk's edges as the logic saw them, and ready and clk_out are counted on those.
+
+## Merged start-up copies moved the bias start-up at sf and fs
+To cut the simulation cost, the bias block's repeated start-up devices (the kick's fourteen
+diodes, the hold's seventeen sinks and eighteen diodes, the booster's four copies) were merged
+into single devices of N fingers (nf = N, w = N units). At tt each merged device carried the
+copies' current to 0.1 %, but at ss, ff, sf and fs its threshold moved 2 to 7 mV less than the
+copies': the kit scales each device's corner threshold shift by a narrow-width factor of the
+instance's total width, not of its finger's. The kick and hold levels then missed the
+reference's, and the reference settled in 60 to 67 us at the sf and fs crossings (12.6 to 31.5 us
+before; the row's limit is 50 us). Fix: the copies stay unit devices; the kick keeps seven of its
+fourteen diodes with a resistor twice as long (the same current density, so the same level), and
+the hold nine sinks against ten diodes. The booster's four copies stay: two of them left the
+reference settling in 82 to 108 us.
+
+## First compensation current cancelled the FET corners at 27 C only
+The first itc that cancelled the string's poly-CD share was one pmos mirror: four short
+diodes (w = 0.55, l = 2, 6 nA each) into six narrow long outputs (w = 0.42, l = 20), whose
+threshold moves less at ss and ff than the short input's in the kit's corners. Core and bias on
+the bench clock read 101.30 (tt), 101.16 (ss), 100.94 (ff), 101.13 (sf) and 101.48 kHz (fs) at
+27 C, within 0.36 %, but the narrow device's corner shift changes with temperature: at ss the
+frequency rose 3.2 % from 0 to 70 C and at ff fell 2.3 % (limit 3 %, aim 1 %). Narrow outputs
+at a higher input density (two or one w = 0.5 diodes a unit) no longer cancelled (ss +1.0 %,
+ff -0.9 % at 27 C). Fix: a scan of the kit's device pairs over the five FET corners at 0, 27 and
+70 C (mirror ratios, each device at its current density), and an itc of two parts: an lvt nmos
+part that carries most of the temperature slope and moves with the FET corner the same way at
+every temperature, and an hvt pmos part with little slope that rises at ss and falls at ff.
+
+## Serpentine merged with its heads rejected as no extraction
+The extracted core holds the OTA's nulling resistor and the preset's degeneration as 64 and 20
+w = 0.35 columns, each a kit resistor with its own head, about a fifth of the core's elements.
+Merging each chain into one device whose length also carried the inner columns' heads (0.967 um
+of body a column) made signoff refuse the netlist as no extraction of the cell (4151 um drawn
+against the schematic's 4090 um). Fix: the merged device takes the schematic's length, the sum of
+the columns', and lacks the inner heads: those two resistors read 1.5 % low in the extracted
+netlist, which moves neither the frequency nor the OTA's margin measurably.
+
+## A string column count that left a chain's end at the far head
+layout/core.py joins a chain's columns alternately at the far and near heads, so a chain's last
+column ends at the near head only if the chain has an even number of columns. The first w = 1
+string had devices of three and five columns: their end contacts landed on a joined head, and
+LVS found the taps shorted to the next segments. Fix: blocks/rstring.py splits every device into
+an even number of columns.
+
+## Core-level line bench stalled in the supply's ramp
+The first line bench on the core (core and bias locked to the bench clock) ramped the supply from
+0 V in 5 us, as the whole-circuit bench does, with run rising at 10 us: ngspice stopped at about
+1.9 us with a time step too small at bias's boost and bias_ok nodes, at every corner. Fix: the
+core-level benches start from the full supply, as mc does; run still rises at 10 us, so the
+reference and the preset start from the power-down state.
+
+## Looser charge tolerance moved the frequency
+chgtol = 1e-15 in place of 1e-16 cut the whole circuit's time points by 31 % at tt; on the first
+design the frequency moved by 0.002 %, but on the design with the w = 1 string and the two-part
+itc it read 100.181 against 100.313 kHz (0.13 %), and 100.300 kHz at reltol 1.1e-4 with the same
+chgtol: more than the 0.05 % allowed against a 3x tighter run. trtol of 14 and 25 broke the
+divider. Fix: none; the options stay.
+
+## Bias start-up past 50 us under mismatch
+The bias bench runs in CI without mismatch (28.4, 35.7 and 24.5 us at tt, ss_cold and ff_hot,
+run S1). With nine mismatch samples at tt (run S7) the reference settled in 22.9 to 53.6 us, two
+samples above bias_startup's 50 us. Likely cause, not yet checked: the kick lifts the reference
+to a level that its diodes' current against the hold's sets, the mirrors' offsets move that
+handover point, and the reference settles the rest at its own 25 nA. Fix: none yet; listed in
+signoff/pending (bias_startup_mismatch).
+
+## mc had no figure at the slowest crossing again
+With the bench clock's gap from nov's delay, mc at ss with res and cap high, 1.62 V, 0 C (78 kHz)
+reached bench-clock cycle 50 only at 0.78 ms: the start there took some 0.14 ms more than the
+frequency alone gives, so cycle 60 fell past the 0.9 ms run and the figure read nothing (run X).
+Fix: 1.0 ms.

@@ -11,7 +11,11 @@ G's design at tt with reltol 1.1e-4; runs T are the tolerance study of docs/simu
 is the CI run that added the logic benches; run X is `make corners` of 26 December 2026 on run
 G's design (docs/corners.md); run K is `make loop-codes` at tt, ss_cold and ff_hot on run G's
 design, outside CI; runs P2 and PT are `make model` on the final design and its tolerance check at tt
-(docs/simulation.md).
+(docs/simulation.md). Runs S1 to S7, AB, O and O2 are `signoff sim` runs of 26 and 27 December
+2026 on the design with the w = 1 string, the two-part itc and the bench clock with nov's gap,
+on an 8-core 2 GHz machine with other runs beside them (docs/simulation.md names each); runs BC
+are the bench clock's fit to nov, and run X now is `make corners` of 27 December 2026 on that
+design (docs/corners.md); run Z is the CI run of that design.
 What is open is listed, with its reason, in signoff/pending.
 
 | case | covered by | result now |
@@ -35,6 +39,9 @@ What is open is listed, with its reason, in signoff/pending.
 | RV6 line and tempco windows after settling | line steps 1.8, 1.62, 1.98, 1.8 V at 0.8, 1.35 and 1.9 ms; tempco locks 0.8 ms at each temperature | line shift at most 0.173 % (ff_hot, 70 C); the return to 1.8 V differs from the first 1.8 V figure by 0.12 % at most (ff_hot, 70 C), run M |
 | RV7 non-overlap | starved delays in nov; own row phase_gap on osc, a lower bound from the samples; novstart prints nov's own gap | nov alone 44.5, 62.6, 30.3 ns (run M, novstart); whole circuit at CI's options -18.2, -32.9, -15.9 ns (run M), where one solver step can hold both edges; -3.0 ns at tt in run H; listed |
 | Model against the transistors | the model bench (benches/model.py), every corner (model_agreement): the fit from block runs, the model with tick_ctrl in Icarus and the whole circuit at code 11, which the fit skips; planted fault trim_bus_reversed (the trim bus reversed at the top, which the block runs cannot see) | agreement 0.74, 0.79 and 0.78 % at tt, ss_cold and ff_hot (run P2; 0.73, 0.82, 0.78 % in run M), within 0.01 % of the whole circuit at reltol 1.1e-4 (run PT); the fault moves it to 6.27, 6.25 and 6.37 % and is caught (run M) |
+| RV8 frequency follows the FET corner, trim misses the crossings | the string in w = 1 columns (blocks/rstring.py: the poly-CD share 1.1 % against 3.3 % at w = 0.35) and a two-part itc in bias (an hvt PMOS part that rises at ss and falls at ff, an lvt NMOS part that carries most of the temperature slope); signoff/fetcorners.toml, in CI: freq_fet_corners (mc at tt, ss, ff, sf, fs, res and cap nominal, 1.8 V, 27 C), trim_error_crossings, trim_monotonic_crossings and trim_spare_crossings (trim at ff with res and cap high, 1.98 V, 70 C, and ss with them low, 1.62 V, 0 C); `make corners` runs trim at every crossing | code 8: 100.35 (tt), 100.30 (ss), 100.12 (ff), 100.85 (sf), 100.77 (fs) kHz, within +-0.37 % of their mean (run S3; the review read 102.0, 107.9, 95.8, 104.6, 99.2); at the extreme crossings code 8 reads 77.87 and 132.86 kHz, code 15 reaches 101.22 kHz and code 0 98.40 kHz, 1.22 and 1.60 % beyond 100 kHz, steps at least 3.75 % (run S2); every crossing in docs/corners.md (run X); temperature shift from 0 to 70 C at 1.8 V: 0.50 (tt), 0.48 (ss), 0.61 (ff), 0.59 (sf), 0.50 % (fs) (run S6), 0.59 and 0.73 % at ss_cold and ff_hot (run S4), under the 1 % aim |
+| RV12 bench clock's gap sets a 0.6 % offset | benches/bench_clock.sp: the gap from a copy of nov's starved delay unit and of its sensing device as a diode (gap = 6.2 ns + 4.28 fF x vsg / i), 1 ns edges, the phases on the wire loads directly | gap within 4.2 ns of nov's with its real loads at tt, ss, ff, sf, fs and all 18 crossings (35.1 against 35.3 ns at tt, 42.5 against 38.3 ns at sf, the largest miss), edges 1.0 to 1.1 ns against nov's 0.15 to 1.6 ns (runs BC); mc at tt 100.36 against 101.02 kHz with the old clock (-0.65 %); the model against the whole circuit at code 11: 0.015 % at tt (run S5; 0.74 % in run P2) |
+| RV15 CI passes only on a fast machine | the profile and cuts in docs/simulation.md: fewer kit devices in bias and the core, merged chains in the extracted netlist, line and tempco on core and bias with the bench clock, the FET corners' rows in a configuration of their own beside the others | the short whole-circuit bench 27 % cheaper than e55979a's side by side (run AB); line 1.9 to 3.8 and tempco 3.1 to 4.1 CPU-minutes a run (run S4) against 11.6 to 18.6 and 12.0 to 15.6 (run M); osc at tt still 24.9 CPU-minutes on the 2 GHz machine (run S1); sim_cost, run_time and ci_time listed |
 
 ## Drawn core
 

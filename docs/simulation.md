@@ -6,6 +6,97 @@ Every bench runs with `reltol=3.3e-4 chgtol=1e-16 abstol=1e-14 method=trap klu b
 (signoff/turtle_tick.toml); the bias bench keeps Gear by its own option line, and the ota bench
 turns bypass off for its operating point.
 
+## Cost: profile and cuts
+
+The second review measured CI on an 8-core 2 GHz machine at 3.5 to 4.3 times the CPU times
+below, past signoff's 30 minutes for osc at tt, the six line runs, the three tempco runs and
+loop at ff_hot. The runs of this section were made on such a machine (Intel Xeon at 2.00 GHz,
+8 cores), mostly with five to ten ngspice runs at once, so their CPU times are higher than the
+same runs alone; figures compare runs made side by side.
+
+Runs of 26 and 27 December 2026 on this design (`signoff sim`, CI's options unless named):
+S1, osc, loop, ota, bias and novstart at tt, ss_cold and ff_hot (signoff/turtle_tick.toml);
+S2, trim at tt and at the two extreme crossings (signoff/fetcorners.toml); S3, mc at tt, ss, ff,
+sf and fs (signoff/fetcorners.toml); S4, line and tempco at tt, ss_cold and ff_hot; S5, the model
+bench at tt; S6, tempco at tt, ss, ff, sf and fs; S7, the bias bench at tt with nine mismatch
+samples; AB, O, O2 and TOL below; X, `make corners` (docs/corners.md).
+
+Profile of the design before the cuts (e55979a, runs B, on this machine at light load): osc at
+tt, 3 ms, took 1352 CPU-seconds (7.5 CPU-minutes a simulated ms); its first 0.5 ms from en took
+181 CPU-seconds over 23,916 time points and about 108,000 Newton iterations, 63 % of the time in
+device load. Per iteration, the device load split by block (measured at light load): bias 0.31 ms,
+the extracted core 0.47 ms, vco and nov 0.19 ms, the rest 0.09 ms. The time points follow the
+edges: nov alone made about 18,000 of some 25,000 points a 0.5 ms, the ring most of the rest.
+So the device count sets the cost of each iteration and nov's edges the number of iterations.
+
+| block | devices before (e55979a) | devices now |
+|---|---|---|
+| bias | 190 MOS, 6 res_high_po | 150 MOS, 6 res_high_po |
+| core, extracted and lumped | 182 MOS, 278 resistors, 815 capacitors (1,283 lines) | 151 MOS, 130 resistors, 489 capacitors (778 lines) |
+| vco | 28 MOS, 1 resistor | unchanged |
+| nov | 27 MOS, 2 capacitors | unchanged |
+
+The cuts:
+
+- bias: the start-up kick's fourteen diodes to seven with a resistor twice as long, the hold's
+  seventeen sinks and eighteen diodes to nine and ten (the same levels); merging the copies into
+  multi-finger devices moved the start-up at sf and fs (Design failures, Merged start-up copies
+  moved the bias start-up at sf and fs), so the remaining copies stay unit devices. The new itc
+  adds its own two small stacks.
+- core: the preset's two 4.8 Mohm replicas to one (a single-finger source, a four-finger sink
+  and one degeneration resistor), the string's w = 0.35 units to w = 1 columns (blocks/rstring.py:
+  128 columns against 278), NMOS-only tap switches; in the extracted netlist, the series chains of
+  w = 0.35 columns (the OTA's nulling resistor, the preset's degeneration) merged into one device
+  each (layout/reduce_pex.py).
+- bench lengths: line and tempco now run core and bias locked to the bench clock (benches/line.sp
+  1.5 ms, benches/tempco.sp three locks of 0.7 ms), 2 to 4 CPU-minutes a run in run S4 against 12
+  to 19 in run M; the whole circuit's line and tempco stay as benches/linetop.sp and
+  benches/tempcotop.sp outside CI (`make linetop tempcotop`). osc at ss_cold and ff_hot holds its
+  first lock 0.9 ms (1.7 ms in all); at tt it keeps the 200 cycles that freq_typ names (3 ms).
+
+Run AB: the short bench (the whole circuit from en, 0.7 ms at tt) on e55979a and on this design,
+side by side on the loaded machine: 505 against 367 CPU-seconds (-27 %); this design took 32,079
+time points (9,864 rejected) and 144,529 iterations, 69 % of the time in load. The whole
+circuit's cost a simulated ms is thus about three quarters of what it was; the aim of 2.5
+CPU-minutes a ms (half the review's 5.0 to 5.6) is not reached (sim_cost, listed).
+
+Options on this design (runs O: the whole circuit 1.0 ms from en at tt, frequency over the last
+30 clk cycles, several runs at once): CI's options 100.313 kHz, 481 CPU-seconds, 48,757 time
+points; reltol 1.1e-4 100.276 kHz (0.037 % away), 1313 CPU-seconds, 132,392 points; chgtol 1e-15
+100.181 kHz (-0.13 %, rejected: Design failures, Looser charge tolerance moved the frequency), 394
+CPU-seconds; chgtol 1e-15 with trtol 14 or 25: 90.4 and 97.3 kHz, the divider miscounting; vntol 5
+or 50 uV: 100.387 and 100.334 kHz, 497 and 486 CPU-seconds, no gain. Runs O2 (0.4 ms from en):
+a largest step of 200 or 500 ns in place of 100 ns saved 8 and 11 % (16,991, 16,248 and 15,311
+time points); itl4 = 40 changed nothing. Neither is taken: the 100 ns step stays.
+
+## Tolerance check of the new benches (run TOL)
+
+Run TOL: line, tempco, mc (no mismatch) and trim at tt with reltol 1.1e-4 in place of 3.3e-4,
+the other options CI's (a copy of signoff/turtle_tick.toml in the build folder), against runs
+S4, S3 and S2 (trim at tt, with run S2's crossings):
+
+| figure | CI's options | reltol 1.1e-4 | apart |
+|---|---|---|---|
+| line at 0 C: 1.8, 1.62, 1.98 V | 100.209, 100.236, 100.066 kHz | 100.239, 100.245, 100.071 kHz | 0.030, 0.009, 0.005 % |
+| line at 70 C: 1.8, 1.62, 1.98 V | 99.839, 99.914, 99.802 kHz | 99.847, 99.928, 99.822 kHz | 0.008, 0.014, 0.020 % |
+| line shift at 0 C and 70 C | 0.170, 0.112 % | 0.174, 0.107 % | 0.004, 0.005 points |
+| tempco: 0, 35, 70 C | 100.16, 100.35, 99.85 kHz | 100.165, 100.361, 99.867 kHz | 0.005, 0.011, 0.017 % |
+| mc, code 8 | 100.35 kHz | 100.373 kHz | 0.023 % |
+| trim: codes 0, 8, 15 | 74.274, 100.34, 130.52 kHz | 74.271, 100.36, 130.54 kHz | 0.004, 0.02, 0.015 % |
+| trim: best code's error, smallest step | 0.343 %, 3.792 % | 0.359 %, 3.791 % | 0.016, 0.001 points |
+
+The whole circuit on this design: runs O above (100.313 against 100.276 kHz over 1.0 ms,
+0.037 %).
+
+## The core-level line and tempco against the whole circuit (run S8)
+
+Run S8: `make linetop tempcotop` at tt (the whole circuit through the same supply steps at 27 C,
+and the same three temperatures), 1001 and 912 CPU-seconds. linetop: 100.28, 100.39 and 100.22
+kHz at 1.8, 1.62 and 1.98 V, shift 0.172 % (the core-level line at tt: 0.170 % at 0 C, 0.112 %
+at 70 C, run S4). tempcotop: 99.985, 100.30 and 99.928 kHz at 0, 35 and 70 C, shift 0.366 %
+(the core-level tempco at tt: 100.16, 100.35 and 99.85 kHz, 0.500 %, run S4). The two agree
+within 0.2 % at each temperature; the core-level benches read the larger temperature shift.
+
 ## Tolerance study (runs T)
 
 Runs T: the short bench (whole circuit from en at 10 us, trim code 8) extended to 1.2 ms, at tt,
