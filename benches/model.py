@@ -6,7 +6,7 @@ with the corner's header ($SIGNOFF_HEADER) and cells ($SIGNOFF_NETLIST):
   1. fit runs, benches/model_fit.sp: core and bias locked to the bench clock. At the corner's
      temperature: codes 4, 8 and 12 at the corner's supply, and code 8 at 1.62 and 1.98 V. At
      the other two of 0, 27 and 70 C: code 8 at the corner's supply.
-  2. the start-up run, benches/model_start.sp: the analog top from en at code 8 (60 us).
+  2. the start-up run, benches/model_start.sp: the analog top from en at code 8 (100 us).
   3. the parameters (fit below): r(code) through codes 4, 8 and 12; kv from 1.62 and 1.98 V;
      a1 and a2 through the three temperatures; f_corner at code 8, 1.8 V and 27 C from those;
      t_first and t_ok from the start-up run.

@@ -2,7 +2,8 @@ turtle-tick model fit: the analog top's start-up from en at code 8, for the mode
 * benches/model.py puts the corner's header and the cells in front of this deck. The analog top
 * (bias, core, vco, nov as transistors, no logic) from the supply's 5 us ramp with en low; en
 * rises at 10 us through 10 kohm and 1 pF. benches/model.py takes clk's first rising edge and
-* bias_ok's rise from start.dat, both from en: the model's T_FIRST_US and T_OK_US.
+* bias_ok's rise from start.dat, both from en: the model's T_FIRST_US and T_OK_US. 100 us holds
+* clk's first edge at every corner (52 us after en at ss_cold, 1.62 V, 0 C).
 
 .include ../blocks/turtle_tick.sp
 .include tick_ctrl_pins.sp
@@ -23,7 +24,7 @@ cen en 0 1p
 
 .control
 set num_threads=1
-tran 50n 60u 0 100n
+tran 50n 100u 0 100n
 let vdd = v(vdd)
 let en = v(en)
 let clk = v(clk)

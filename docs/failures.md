@@ -435,3 +435,10 @@ With the bench clock's gap from nov's delay, mc at ss with res and cap high, 1.6
 reached bench-clock cycle 50 only at 0.78 ms: the start there took some 0.14 ms more than the
 frequency alone gives, so cycle 60 fell past the 0.9 ms run and the figure read nothing (run X).
 Fix: 1.0 ms.
+
+## The model's start-up run ended before clk's first edge at ss_cold
+In this design (bias with the two-part itc and fewer start-up copies, one preset replica), clk's
+first edge comes 43 us after en at tt and 52 us at ss_cold (24 and 30 us before, run M); which
+change moved it was not checked. The model bench's start-up run lasted 60 us from the supply's
+start, 50 us from en, so at ss_cold it held bias_ok's rise but not clk's first edge, and the
+bench stopped (run Z1, the CI run of 550ebac). Fix: 100 us.
