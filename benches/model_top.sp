@@ -1,5 +1,5 @@
 turtle-tick model compare: the whole circuit at trim code 11, a code the fit skips
-* benches/model.py puts the corner's header, the cells and tstop (.csparam, 0.9 ms: past cycle 71
+* benches/model.py puts the corner's header, the cells and tstop (.csparam, 1.0 ms: past cycle 71
 * from en at ss_cold) in front of this deck. The analog top
 * (bias, core, vco, nov as transistors) with tick_ctrl's input pins as capacitors, as in the osc
 * bench, from the supply's 5 us ramp with en low; en rises at 10 us through 10 kohm and 1 pF;

@@ -2,9 +2,12 @@
 
 turtle-tick is an always-on 100 kHz clock for a power-management chip in SKY130 (sky130A): a
 frequency-locked loop makes a switched MIM capacitor draw the same current as a res_high_po
-string at the same voltage, so R and C alone set the period, f = (I_C / I_R) / (R_tap Cs). A
-16-code trim covers the process spread; tick_ctrl counts the clock from enable and opens clk_out
-through a clock gate once the loop has settled (cycle 48).
+string at the same voltage, so R and C alone set the period, f = K / ((1 + itc / I) R_tap Cs),
+with itc, bias's temperature-compensation current, about 0.17 I at tt, and K = 1.019 the sampled
+loop's correction. At fixed R and C the five FET corners stay within +-0.37 % of their mean (run
+S3). A 16-code trim of 3.8 % steps covers the resistor's and capacitor's spread; tick_ctrl
+counts the clock from enable and opens clk_out through a clock gate once the loop has settled
+(cycle 48).
 
 Every figure says where it comes from: **extracted** (the whole circuit or a block bench with
 the core as drawn and extracted: Magic's netlist, couplings under 1 fF lumped to ground; bias,
@@ -13,16 +16,16 @@ vco and nov as schematics with junction areas and estimated wire loads, which th
 drawn), **model** (model/turtle_tick_model.sv), **logic** (tick_ctrl's kit-cell netlist in
 Icarus, on the transistor run's clk, run and bias_ok), or **estimate**. Runs:
 
-- Run M: `.ci/run` on a clean clone of 1d2d6e8, 26 December 2026 (`signoff run` on
-  signoff/turtle_tick.toml and signoff/core.toml, CI's options: trapezoidal, reltol 3.3e-4,
-  chgtol 1e-16, abstol 1e-14). Every table row below is run M unless it names another run.
-- Run P2: `make model` (the model bench at tt, ss_cold and ff_hot) on the final design, whose
-  model bench runs its block runs beside the whole circuit; run PT, the model bench at tt with
-  reltol 1.1e-4 in its earlier run plan (the block runs one after another, docs/simulation.md).
-- Run X: `make corners` (docs/corners.md), the crossings, on the design before the logic: nov's
-  clk then drove a bench flip-flop's clock pin where it now drives tick_ctrl's pins (22 fF more).
-- Run N: `make noise` at tt, the noise estimate.
-- Run V: the vcotune bench at tt (the vco's current and gain), a single `signoff sim`.
+- Run Z: `.ci/run` on a clean clone of 87bff26, 27 December 2026 (`signoff run` on
+  signoff/turtle_tick.toml, and beside it on signoff/core.toml and signoff/fetcorners.toml; CI's
+  options: trapezoidal, reltol 3.3e-4, chgtol 1e-16, abstol 1e-14). Every table row below is run
+  Z unless it names another run.
+- Runs S1 to S8, TOL: `signoff sim` runs of the same design (docs/simulation.md names each).
+- Run X: `make corners` (docs/corners.md), every crossing, on the same design.
+- Run N: `make noise` at tt, the noise estimate, on the design before the w = 1 string and the
+  two-part itc (run M's, e55979a); not rerun.
+- Run V: the vcotune bench at tt (the vco's current and gain), a single `signoff sim`; the vco
+  has not changed since.
 
 ## Pins
 

@@ -441,4 +441,6 @@ In this design (bias with the two-part itc and fewer start-up copies, one preset
 first edge comes 43 us after en at tt and 52 us at ss_cold (24 and 30 us before, run M); which
 change moved it was not checked. The model bench's start-up run lasted 60 us from the supply's
 start, 50 us from en, so at ss_cold it held bias_ok's rise but not clk's first edge, and the
-bench stopped (run Z1, the CI run of 550ebac). Fix: 100 us.
+bench stopped (run Z1, the CI run of 550ebac). Fix: 100 us. The same later start left the
+bench's whole-circuit run at code 11 one edge short of cycle 71 at ss_cold by its end at 0.9 ms
+(70 edges, the last at 0.893 ms; run Z2, the CI run of 87bff26). Fix: 1.0 ms.
