@@ -35,33 +35,40 @@ non-overlapping phases that switch Cs.
 
 The datasheet (docs/datasheet.md) holds every row at each corner with its source, the model,
 the start-up and logic figures, current by block, a noise estimate, area and plots. Its main
-figures, from run M, the CI run of 26 December 2026 (`.ci/run` in a clean clone: `signoff run`
-on signoff/turtle_tick.toml with its options, trapezoidal, reltol 3.3e-4, chgtol 1e-16, abstol
-1e-14), the core as drawn and extracted, the other blocks as schematics, trim code 8 unless a
-row says otherwise:
+figures, from run Z, the CI run of 27 December 2026 (`.ci/run` in a clean clone of 9b99daf:
+`signoff run` on signoff/turtle_tick.toml with its options, trapezoidal, reltol 3.3e-4, chgtol
+1e-16, abstol 1e-14, and beside it on signoff/core.toml and signoff/fetcorners.toml), the core as
+drawn and extracted, the other blocks as schematics, trim code 8 unless a row says otherwise:
 
 | figure | tt, 1.8 V, 27 C | ss_cold, 1.62 V, 0 C | ff_hot, 1.98 V, 70 C | limit |
 |---|---|---|---|---|
-| frequency | 99.49 kHz | 82.46 kHz | 124.53 kHz | 98 to 102 kHz at tt; 70 to 150 kHz |
-| supply current, locked (tick_ctrl's pins on clk; its cells' own current not simulated) | 0.436 uA | 0.333 uA | 0.645 uA | 1.0 uA at tt (0.5 uA stretch) |
-| start-up, worst of supply ramp and re-enable | 30 cycles | 32 cycles | 20 cycles | 50 cycles |
+| frequency | 100.33 kHz | 77.98 kHz | 131.99 kHz | 98 to 102 kHz at tt; 70 to 150 kHz |
+| supply current, locked (tick_ctrl's pins on clk; its cells' own current not simulated) | 0.474 uA | 0.365 uA | 0.697 uA | 1.0 uA at tt (0.5 uA stretch) |
+| start-up, worst of supply ramp and re-enable | 11 cycles | 20 cycles | 19 cycles | 50 cycles |
 | ready, clk_out's first edge (cycles from en, both starts) | 48, 49 | 48, 49 | 48, 49 | 48, by 50 |
 | divide errors | 0 | 0 | 0 | 0 |
-| phase gap, lower bound from the samples | -18.2 ns (open) | -32.9 ns (open) | -15.9 ns (open) | at least 10 ns |
-| loop phase margin | 67.2 deg | 73.1 deg | 83.7 deg | 50 deg |
+| phase gap, lower bound from the samples | -20.4 ns (open) | 27.5 ns | -17.2 ns (open) | at least 10 ns |
+| loop phase margin | 82.3 deg | 71.5 deg | 119.3 deg | 50 deg |
 | OTA phase margin | 93.8 deg | 94.3 deg | 93.2 deg | 55 deg |
-| reference settling | 22.8 us | 29.5 us | 20.1 us | 50 us |
-| line shift, 1.62 to 1.98 V, at 0 C and 70 C | 0.135, 0.063 % | 0.047, 0.036 % | 0.161, 0.173 % | 0.5 % |
-| temperature shift, 0 to 70 C | 0.61 % | 0.92 % | 0.83 % | 3 % |
-| best trim code's error, smallest step | 0.36 %, 3.50 % | 0.37 %, 3.58 % | 0.87 %, 3.58 % | 2 %, above 0 |
-| model against the transistors, code 11 | 0.73 % | 0.82 % | 0.78 % | 2 % |
+| reference settling | 28.4 us | 35.7 us | 24.5 us | 50 us |
+| line shift, 1.62 to 1.98 V, at 0 C and 70 C | 0.170, 0.112 % | 0.206, 0.188 % | 0.121, 0.086 % | 0.5 % |
+| temperature shift, 0 to 70 C | 0.50 % | 0.59 % | 0.73 % | 3 % |
+| best trim code's error, smallest step | 0.34 %, 3.79 % | 1.52 %, 3.80 % | 1.46 %, 3.81 % | 2 %, above 0 |
+| mismatch, sigma of 30 samples | 0.99 % | | | 1.5 % |
+| model against the transistors, code 11 | 0.015 % | 0.146 % | 0.078 % | 2 % |
 
-The logic: 0 failures in its bench around the model, 0 unknown outputs after reset, and
-through the stock flow setup slack 7897.8 ns, hold slack 0.105 ns, 0 route violations (run M).
-What is not met is listed, with its reason and best figure, in `signoff/pending`, which CI
-prints; the phase gap cannot be resolved in the whole circuit at CI's options (nov alone: 44.5,
-62.6 and 30.3 ns). The crossings are in docs/corners.md, the simulation cost and the solver
-study in docs/simulation.md.
+At fixed R and C (res and cap nominal, 1.8 V, 27 C, core and bias on the bench clock) the
+frequency at code 8 reads 100.35 (tt), 100.30 (ss), 100.12 (ff), 100.85 (sf) and 100.77 kHz (fs),
+within +-0.37 % of their mean, against 102.0, 107.9, 95.8, 104.6 and 99.2 kHz before the w = 1
+string and the two-part itc; at the two crossings that put the frequency at its extremes (ff
+with res and cap high at 1.98 V and 70 C, ss with them low at 1.62 V and 0 C) the trim's ends
+reach 101.22 and 98.40 kHz, 1.22 and 1.60 % beyond 100 kHz (signoff/fetcorners.toml, run Z);
+every crossing in docs/corners.md keeps at least 1.22 % to spare. The logic: 0 failures in its
+bench around the model, 0 unknown outputs after reset, and through the stock flow setup slack
+7897.8 ns, hold slack 0.105 ns, 0 route violations (run Z). What is not met is listed, with its
+reason and best figure, in `signoff/pending`, which CI prints; the phase gap cannot be resolved
+in the whole circuit at CI's options (nov alone: 44.5, 62.6 and 30.3 ns). The crossings are in
+docs/corners.md, the simulation cost and the solver studies in docs/simulation.md.
 
 ## Drawn core
 

@@ -444,3 +444,10 @@ start, 50 us from en, so at ss_cold it held bias_ok's rise but not clk's first e
 bench stopped (run Z1, the CI run of 550ebac). Fix: 100 us. The same later start left the
 bench's whole-circuit run at code 11 one edge short of cycle 71 at ss_cold by its end at 0.9 ms
 (70 edges, the last at 0.893 ms; run Z2, the CI run of 87bff26). Fix: 1.0 ms.
+
+## The model with this design's defaults failed the en-glitch case
+Setting model/turtle_tick_model.sv's defaults to this design's tt fit (t_first 46.0 us, t_ok
+40.1 us: bias_ok now comes before clk's first edge, where it came after it) made the logic bench
+around the model report one failure: after a 100 ns glitch on en, bias_ok rose. The cause, in the
+model's start and stop handling or in the case's expectation, has not been found. Fix: none yet;
+the defaults stay the earlier design's tt fit, and the row model_defaults is listed.

@@ -176,113 +176,131 @@ simulate the analog top with the logic's input pins as capacitors and replay the
 and bias_ok into the kit-cell netlist in Icarus afterwards (benches/logicreplay.py), in about a
 second.
 
-## The final CI run (run Q)
+## The CI run (run Z)
 
-Run Q: `.ci/run` on a clean clone of 29559c9 with an empty HOME, 8 cores, nothing else running:
-exit 0, wall time 2677 s (under the 45-minute aim, above the architecture's 30 minutes; listed as
-ci_time). `signoff run` on signoff/turtle_tick.toml took 2125 s of specification checks (every
-figure equal to run M's and run P2's) and 518 s of planted faults (3 of 3 caught), with
-signoff/core.toml beside it (SIGNOFF PASS). The sign-off takes runs in the order of the locked
-rows, so the model bench, whose row comes late, starts about 28 minutes in whatever its place in
-signoff/turtle_tick.toml; its fault then runs the bench's three corners again, two at a time.
+Run Z: `.ci/run` on a clean clone of 9b99daf with an empty HOME, on an 8-core 2 GHz machine
+(Intel Xeon), nothing else running: wall time 2387 s. `make test` runs `signoff run` on
+signoff/turtle_tick.toml on seven cores (2145 s of specification checks, 201 s of planted
+faults, 3 of 3 caught) and beside it, on the eighth, signoff/core.toml and then
+signoff/fetcorners.toml, so that no run shares a core with another. Runs Z1 and Z2 were the CI
+runs of 550ebac and 87bff26, which stopped at the model bench at ss_cold (Design failures, The
+model's start-up run ended before clk's first edge at ss_cold); Z2 took 2123 s.
 
-## Cost of each run (run M, the CI run)
+Before: the review ran `.ci/run` on e55979a on an 8-core 2 GHz machine, shared with other runs
+for its first 25 minutes: 6581 s and SIGNOFF FAIL, osc at tt, the six line runs, the three tempco
+runs and loop at ff_hot past signoff's 30 minutes a run, trim at tt 897 CPU-seconds, loop at tt
+1755, an mc sample 136. Run Q, the last CI run of that design on the machine of run M, took
+2677 s.
 
-Written by benches/simtime.py (`make simtime`) from run M, the CI run of 26 December 2026 that
-added the model bench (`.ci/run` in a clean clone of 1d2d6e8 on this machine's 8 cores, with one
-tolerance run of the model bench and a few single bench runs beside it for most of its time):
-simulated time from each deck's tran lines (a command bench's decks one by one), CPU time from
-ngspice's analysis time, wall time from the run folder. Its wall time was 3417 s: 2274 s of the
-specification's checks, 1084 s of planted faults (the model bench's fault runs its three corners
-again, two at a time), then signoff/core.toml. The logic and flow benches are not ngspice runs:
-the logic benches take about a second, the flow about 67 s on two cores. coretemp, restc and
-vcotune carry no row and do not run in CI. CPU times here are about a third above the same runs
-alone (osc at tt: 16.9 CPU-minutes here, 11.3 alone).
+## Cost of each run (run Z)
 
-The whole circuit cost 5.6 CPU-minutes a simulated ms at tt here (osc), against the aim of 1.5
-(listed in signoff/pending). The line bench is the longest run (2.45 ms simulated, up to 18.6
-minutes at ff_hot), above the architecture's budget of 2 ms, since its windows must start after
-the loop has settled (Design failures, Line windows not settled at ss_cold). In run M the model
-bench's runs at a corner went one after another, about 8.5 to 9.5 CPU-minutes a corner, half of
-it the whole circuit at code 11. Since then the whole circuit runs beside the block runs (two
-ngspice runs at a time, each in a folder of its own) to a fixed 0.9 ms, and the two other
-temperatures' fits lock at code 8 alone for 0.7 ms (run P2, `make model` at three corners at
-once: 7.0 minutes of wall time, 30.4 CPU-minutes with six runs on the machine); its figures
-equal those of the same bench run one deck at a time to the last digit printed.
+Written by benches/simtime.py (`make simtime`) from run Z's folders: simulated time from each
+deck's tran lines (a command bench's decks one by one), time points from ngspice's count, CPU
+time from ngspice's analysis time, wall time from the run folder. The logic and flow benches are
+not ngspice runs: the logic benches take about a second, the flow about a minute on two cores.
+coretemp, restc and vcotune carry no row and do not run in CI; linetop and tempcotop run outside
+CI (run S8: 1001 and 912 CPU-seconds at tt). The mc rows are 30 samples at tt.
 
-| bench | corner | simulated ms | CPU min | wall min | CPU min a simulated ms |
-|---|---|---|---|---|---|
-| bias | ff_hot | 1.2 | 0.28 | 0.30 | 0.23 |
-| bias | ss_cold | 1.2 | 0.23 | 0.24 | 0.19 |
-| bias | tt | 1.2 | 0.28 | 0.30 | 0.23 |
-| line | ff_hot_temp_0 | 2.45 | 18.56 | 18.61 | 7.58 |
-| line | ff_hot_temp_70 | 2.45 | 17.36 | 17.40 | 7.09 |
-| line | ss_cold_temp_0 | 2.45 | 11.59 | 11.63 | 4.73 |
-| line | ss_cold_temp_70 | 2.45 | 12.09 | 12.14 | 4.94 |
-| line | tt_temp_0 | 2.45 | 15.05 | 15.10 | 6.14 |
-| line | tt_temp_70 | 2.45 | 16.01 | 16.06 | 6.54 |
-| loop | ff_hot | 1.6 | 10.03 | 10.07 | 6.27 |
-| loop | ss_cold | 1.6 | 6.15 | 6.18 | 3.84 |
-| loop | tt | 1.6 | 9.07 | 9.10 | 5.67 |
-| mc | tt_sample_1 | 0.9 | 0.74 | 0.76 | 0.82 |
-| mc | tt_sample_10 | 0.9 | 0.62 | 0.64 | 0.69 |
-| mc | tt_sample_11 | 0.9 | 0.62 | 0.64 | 0.69 |
-| mc | tt_sample_12 | 0.9 | 0.52 | 0.54 | 0.57 |
-| mc | tt_sample_13 | 0.9 | 0.58 | 0.60 | 0.64 |
-| mc | tt_sample_14 | 0.9 | 0.64 | 0.66 | 0.71 |
-| mc | tt_sample_15 | 0.9 | 0.62 | 0.64 | 0.69 |
-| mc | tt_sample_16 | 0.9 | 0.52 | 0.54 | 0.58 |
-| mc | tt_sample_17 | 0.9 | 0.58 | 0.60 | 0.64 |
-| mc | tt_sample_18 | 0.9 | 0.61 | 0.63 | 0.68 |
-| mc | tt_sample_19 | 0.9 | 0.53 | 0.55 | 0.59 |
-| mc | tt_sample_2 | 0.9 | 0.64 | 0.67 | 0.71 |
-| mc | tt_sample_20 | 0.9 | 0.57 | 0.59 | 0.64 |
-| mc | tt_sample_21 | 0.9 | 0.56 | 0.58 | 0.62 |
-| mc | tt_sample_22 | 0.9 | 0.66 | 0.68 | 0.74 |
-| mc | tt_sample_23 | 0.9 | 0.59 | 0.61 | 0.66 |
-| mc | tt_sample_24 | 0.9 | 0.69 | 0.71 | 0.76 |
-| mc | tt_sample_25 | 0.9 | 0.55 | 0.57 | 0.62 |
-| mc | tt_sample_26 | 0.9 | 0.63 | 0.65 | 0.70 |
-| mc | tt_sample_27 | 0.9 | 0.77 | 0.79 | 0.86 |
-| mc | tt_sample_28 | 0.9 | 0.67 | 0.69 | 0.74 |
-| mc | tt_sample_29 | 0.9 | 0.61 | 0.63 | 0.68 |
-| mc | tt_sample_3 | 0.9 | 0.52 | 0.54 | 0.58 |
-| mc | tt_sample_30 | 0.9 | 0.49 | 0.50 | 0.54 |
-| mc | tt_sample_4 | 0.9 | 0.57 | 0.59 | 0.63 |
-| mc | tt_sample_5 | 0.9 | 0.53 | 0.55 | 0.59 |
-| mc | tt_sample_6 | 0.9 | 0.60 | 0.62 | 0.67 |
-| mc | tt_sample_7 | 0.9 | 0.54 | 0.56 | 0.60 |
-| mc | tt_sample_8 | 0.9 | 0.56 | 0.57 | 0.62 |
-| mc | tt_sample_9 | 0.9 | 0.55 | 0.56 | 0.61 |
-| novstart | ff_hot | 0.1 | 0.39 | 0.40 | 3.91 |
-| novstart | ss_cold | 0.1 | 0.52 | 0.53 | 5.16 |
-| novstart | tt | 0.1 | 0.44 | 0.45 | 4.37 |
-| osc | ff_hot | 3 | 19.44 | 19.49 | 6.48 |
-| osc | ss_cold | 3 | 11.74 | 11.79 | 3.91 |
-| osc | tt | 3 | 16.85 | 16.90 | 5.62 |
-| ota | ff_hot | 1 | 0.17 | 0.19 | 0.17 |
-| ota | ss_cold | 1 | 0.14 | 0.16 | 0.14 |
-| ota | tt | 1 | 0.12 | 0.14 | 0.12 |
-| tempco | ff_hot | 2.4 | 15.55 | 15.58 | 6.48 |
-| tempco | ss_cold | 2.4 | 12.04 | 12.07 | 5.02 |
-| tempco | tt | 2.4 | 12.60 | 12.64 | 5.25 |
-| trim | ff_hot | 5.65 | 4.16 | 4.18 | 0.74 |
-| trim | ss_cold | 5.65 | 3.05 | 3.07 | 0.54 |
-| trim | tt | 5.65 | 3.56 | 3.57 | 0.63 |
-| model | ff_hot fit | 2.4 | 1.94 | 1.96 | 0.81 |
-| model | ff_hot fit_0 | 1.25 | 0.93 | 0.95 | 0.74 |
-| model | ff_hot fit_27 | 1.25 | 1.17 | 1.20 | 0.94 |
-| model | ff_hot start | 0.06 | 0.25 | 0.27 | 4.13 |
-| model | ff_hot top | 0.9 | 4.73 | 4.76 | 5.26 |
-| model | ss_cold fit | 2.4 | 1.40 | 1.43 | 0.58 |
-| model | ss_cold fit_27 | 1.25 | 0.66 | 0.67 | 0.53 |
-| model | ss_cold fit_70 | 1.25 | 0.65 | 0.67 | 0.52 |
-| model | ss_cold start | 0.06 | 0.17 | 0.20 | 2.88 |
-| model | ss_cold top | 0.9 | 3.90 | 3.92 | 4.33 |
-| model | tt fit | 2.4 | 1.52 | 1.54 | 0.63 |
-| model | tt fit_0 | 1.25 | 0.70 | 0.72 | 0.56 |
-| model | tt fit_70 | 1.25 | 0.84 | 0.86 | 0.67 |
-| model | tt start | 0.06 | 0.36 | 0.39 | 6.08 |
-| model | tt top | 0.9 | 4.66 | 4.70 | 5.18 |
+signoff/turtle_tick.toml (261.5 CPU-minutes of analysis in all):
 
-72 runs, 259.2 CPU-minutes of analysis in all
+| bench | corner | simulated ms | time points | CPU min | wall min | CPU min a simulated ms |
+|---|---|---|---|---|---|---|
+| bias | ff_hot | 1.2 | 6788 | 0.59 | 0.61 | 0.49 |
+| bias | ss_cold | 1.2 | 6617 | 0.48 | 0.50 | 0.40 |
+| bias | tt | 1.2 | 6670 | 0.51 | 0.53 | 0.43 |
+| line | ff_hot_temp_0 | 1.5 | 25076 | 2.71 | 2.73 | 1.81 |
+| line | ff_hot_temp_70 | 1.5 | 25347 | 2.74 | 2.77 | 1.83 |
+| line | ss_cold_temp_0 | 1.5 | 17351 | 1.53 | 1.57 | 1.02 |
+| line | ss_cold_temp_70 | 1.5 | 18616 | 1.47 | 1.49 | 0.98 |
+| line | tt_temp_0 | 1.5 | 21061 | 1.96 | 2.00 | 1.31 |
+| line | tt_temp_70 | 1.5 | 21349 | 1.72 | 1.76 | 1.15 |
+| loop | ff_hot | 1.6 | 98065 | 15.65 | 15.70 | 9.78 |
+| loop | ss_cold | 1.6 | 56602 | 8.63 | 8.67 | 5.39 |
+| loop | tt | 1.6 | 80171 | 12.71 | 12.75 | 7.94 |
+| mc | tt_sample_1 | 1 | 13990 | 1.16 | 1.18 | 1.16 |
+| mc | tt_sample_10 | 1 | 13833 | 1.22 | 1.24 | 1.22 |
+| mc | tt_sample_11 | 1 | 13363 | 1.24 | 1.26 | 1.24 |
+| mc | tt_sample_12 | 1 | 13306 | 1.30 | 1.33 | 1.30 |
+| mc | tt_sample_13 | 1 | 13946 | 1.52 | 1.54 | 1.52 |
+| mc | tt_sample_14 | 1 | 13963 | 1.53 | 1.55 | 1.53 |
+| mc | tt_sample_15 | 1 | 13419 | 1.43 | 1.45 | 1.43 |
+| mc | tt_sample_16 | 1 | 13882 | 1.47 | 1.49 | 1.47 |
+| mc | tt_sample_17 | 1 | 13646 | 1.40 | 1.43 | 1.40 |
+| mc | tt_sample_18 | 1 | 14225 | 1.51 | 1.53 | 1.51 |
+| mc | tt_sample_19 | 1 | 14022 | 1.43 | 1.46 | 1.43 |
+| mc | tt_sample_2 | 1 | 13934 | 1.11 | 1.13 | 1.11 |
+| mc | tt_sample_20 | 1 | 13540 | 1.44 | 1.47 | 1.44 |
+| mc | tt_sample_21 | 1 | 13857 | 1.40 | 1.43 | 1.40 |
+| mc | tt_sample_22 | 1 | 13965 | 1.32 | 1.34 | 1.32 |
+| mc | tt_sample_23 | 1 | 13344 | 1.31 | 1.34 | 1.31 |
+| mc | tt_sample_24 | 1 | 13873 | 1.30 | 1.33 | 1.30 |
+| mc | tt_sample_25 | 1 | 13526 | 1.37 | 1.39 | 1.37 |
+| mc | tt_sample_26 | 1 | 13932 | 1.38 | 1.41 | 1.38 |
+| mc | tt_sample_27 | 1 | 13859 | 1.25 | 1.28 | 1.25 |
+| mc | tt_sample_28 | 1 | 13977 | 1.51 | 1.54 | 1.51 |
+| mc | tt_sample_29 | 1 | 13784 | 1.41 | 1.43 | 1.41 |
+| mc | tt_sample_3 | 1 | 13674 | 1.22 | 1.25 | 1.22 |
+| mc | tt_sample_30 | 1 | 13516 | 1.20 | 1.23 | 1.20 |
+| mc | tt_sample_4 | 1 | 14149 | 1.27 | 1.29 | 1.27 |
+| mc | tt_sample_5 | 1 | 13771 | 1.22 | 1.24 | 1.22 |
+| mc | tt_sample_6 | 1 | 14139 | 1.18 | 1.20 | 1.18 |
+| mc | tt_sample_7 | 1 | 13488 | 1.09 | 1.11 | 1.09 |
+| mc | tt_sample_8 | 1 | 14052 | 1.34 | 1.37 | 1.34 |
+| mc | tt_sample_9 | 1 | 14342 | 1.41 | 1.43 | 1.41 |
+| novstart | ff_hot | 0.1 | 17766 | 1.11 | 1.13 | 11.09 |
+| novstart | ss_cold | 0.1 | 20791 | 1.25 | 1.27 | 12.49 |
+| novstart | tt | 0.1 | 19142 | 1.22 | 1.24 | 12.16 |
+| osc | ff_hot | 1.7 | 91498 | 14.98 | 15.01 | 8.81 |
+| osc | ss_cold | 1.7 | 52849 | 8.78 | 8.83 | 5.17 |
+| osc | tt | 3 | 141941 | 25.55 | 25.60 | 8.52 |
+| ota | ff_hot | 1 | 1045 | 0.18 | 0.21 | 0.18 |
+| ota | ss_cold | 1 | 1046 | 0.20 | 0.22 | 0.20 |
+| ota | tt | 1 | 1044 | 0.16 | 0.19 | 0.16 |
+| short | tt | 0.7 | 32079 | 5.57 | 5.63 | 7.95 |
+| tempco | ff_hot | 2.1 | 33990 | 3.25 | 3.28 | 1.55 |
+| tempco | ss_cold | 2.1 | 24236 | 2.66 | 2.69 | 1.27 |
+| tempco | tt | 2.1 | 27810 | 3.09 | 3.11 | 1.47 |
+| trim | ff_hot | 5.65 | 103466 | 13.72 | 13.75 | 2.43 |
+| trim | ss_cold | 5.65 | 69465 | 10.58 | 10.60 | 1.87 |
+| trim | tt | 5.65 | 84683 | 12.47 | 12.49 | 2.21 |
+| model | ff_hot fit | 2.4 | 41397 | 7.42 | 7.46 | 3.09 |
+| model | ff_hot fit_0 | 0.7 | 11531 | 1.44 | 1.47 | 2.06 |
+| model | ff_hot fit_27 | 0.7 | 11274 | 1.39 | 1.42 | 1.99 |
+| model | ff_hot start | 0.1 | 2321 | 0.51 | 0.54 | 5.12 |
+| model | ff_hot top | 1 | 66914 | 14.25 | 14.32 | 14.25 |
+| model | ss_cold fit | 2.4 | 28703 | 4.82 | 4.88 | 2.01 |
+| model | ss_cold fit_27 | 0.7 | 8612 | 1.57 | 1.61 | 2.24 |
+| model | ss_cold fit_70 | 0.7 | 7784 | 1.34 | 1.37 | 1.91 |
+| model | ss_cold start | 0.1 | 2167 | 0.61 | 0.66 | 6.08 |
+| model | ss_cold top | 1 | 37371 | 10.02 | 10.07 | 10.02 |
+| model | tt fit | 2.4 | 35245 | 5.91 | 5.96 | 2.46 |
+| model | tt fit_0 | 0.7 | 10061 | 1.86 | 1.93 | 2.66 |
+| model | tt fit_70 | 0.7 | 9155 | 1.24 | 1.29 | 1.78 |
+| model | tt start | 0.1 | 2411 | 0.63 | 0.67 | 6.29 |
+| model | tt top | 1 | 54180 | 13.11 | 13.16 | 13.11 |
+
+73 runs, 261.5 CPU-minutes of analysis in all
+
+signoff/fetcorners.toml:
+
+| bench | corner | simulated ms | time points | CPU min | wall min | CPU min a simulated ms |
+|---|---|---|---|---|---|---|
+| mc | ff | 1 | 13931 | 1.30 | 2.82 | 1.30 |
+| mc | fs | 1 | 13519 | 1.18 | 2.51 | 1.18 |
+| mc | sf | 1 | 13747 | 1.28 | 2.65 | 1.28 |
+| mc | ss | 1 | 13563 | 1.53 | 1.56 | 1.53 |
+| mc | tt | 1 | 13926 | 1.46 | 3.05 | 1.46 |
+| trim | ff_rchigh_198_70 | 5.65 | 72495 | 6.15 | 7.36 | 1.09 |
+| trim | ss_rclow_162_0 | 5.65 | 100148 | 13.17 | 19.36 | 2.33 |
+
+7 runs, 26.1 CPU-minutes of analysis in all
+
+signoff/core.toml (the extracted core alone, bias as fixtures):
+
+| bench | corner | simulated ms | time points | CPU min | wall min | CPU min a simulated ms |
+|---|---|---|---|---|---|---|
+| corefreq | ff_hot | 1 | 17265 | 0.85 | 1.38 | 0.85 |
+| corefreq | ss_cold | 1 | 12280 | 0.55 | 0.57 | 0.55 |
+| corefreq | tt | 1 | 14963 | 0.50 | 1.09 | 0.50 |
+
+3 runs, 1.9 CPU-minutes of analysis in all
