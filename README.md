@@ -153,7 +153,7 @@ on the pending list.
     make cells   # tick_ctrl's kit-cell netlist (Yosys) into build/cells, for the logic replay
     make model   # the model fitted from block runs and compared with the transistors, 3 corners
     make noise   # the clock's noise, an estimate from .noise at tt (outside CI)
-    make datasheet RUN="Run M"   # the datasheet's plots (docs/plots) from the last sign-off run
+    make datasheet RUN="Run Z"   # the datasheet's plots (docs/plots) from the last sign-off run
 
 `make ota`, `make loop`, `make mc` and the other bench names run one bench at tt
 (CORNER=ss_cold or ff_hot for the others). `make loop-codes` runs the loop bench at trim
