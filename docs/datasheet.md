@@ -252,7 +252,7 @@ signoff/pending lists every open item with its reason; at run Z:
 | phase_gap (a row) | -20.4, 27.5, -17.2 ns as a lower bound at CI's options; nov alone 44.5, 62.6, 30.3 ns | at least 10 ns |
 | freq32_typ, supply_current32 (rows) | the 32.768 kHz variant is not built | |
 | sim_cost | 8.5 CPU-minutes a simulated ms (osc at tt, run Z, 2 GHz machine); 27 % below e55979a's side by side | 2.5 (aim, on run M's machine) |
-| run_time | osc at tt 25.6 CPU-minutes, loop at ff_hot 15.7 (run Z) | a third of signoff's 30 minutes a run |
+| run_time | osc at tt 25.6 CPU-minutes, loop at ff_hot 15.7 (run Z); osc at tt past 30 minutes in run Z4, which failed on it | a third of signoff's 30 minutes a run |
 | ci_time | 2387 s (run Z) | 30 minutes |
 | core_area_aim | 0.0383 mm2 | 0.03 mm2 (first aim; 0.045 mm2 allowed) |
 | lvs_head_contact | tool: Magic's extraction does not see a missing resistor-head contact; make check-heads stands in | |

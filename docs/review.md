@@ -28,7 +28,7 @@ What is open is listed, with its reason, in signoff/pending.
 | DR6 runt on disable | osc disables at each clock level; clk_out through tick_ctrl's clock gate, counted for runts from the logic's replay | clk_out: 0 runts and low after both disables at every corner; nov's clk stops low, its shortest pulse on disable 4.87, 6.13 and 3.73 us (run Z) |
 | DR7 re-enable with vc charged | osc case with en low for 50 us, then high | re-enable settles in 11, 15 and 19 cycles at tt, ss_cold, ff_hot (run Z) |
 | DR8 ready against the 50-cycle row | tick_ctrl counts from run's rise and raises ready on cycle 48 once bias_ok is synchronised; osc replays the run's clk, run and bias_ok into tick_ctrl's kit-cell netlist (benches/logicreplay.py); tests/logic/tb_tick_ctrl.sv around the model (logic_bench); the model bench at code 11 | ready on cycle 48, clk_out's first edge on 49, after both starts at every corner, no runt (run Z, osc); the same at code 11 at every corner in the model bench, model and transistors alike; 0 failures in the logic bench (run Z). The first design counted from bias_ok's release and put ready on cycle 50 at ff_hot (Design failures, ready at cycle 50 at ff_hot) |
-| DR9 simulation time | CI's wall time, printed by .ci/run; docs/simulation.md | run Z took 2387 s on an 8-core 2 GHz machine with nothing else running (290 CPU-minutes of analysis in its three configurations), against the architecture's 30 minutes (ci_time, listed); the review measured 6581 s and SIGNOFF FAIL on such a machine for e55979a |
+| DR9 simulation time | CI's wall time, printed by .ci/run; docs/simulation.md | run Z took 2387 s on an 8-core 2 GHz machine with nothing else running (290 CPU-minutes of analysis in its three configurations), against the architecture's 30 minutes (ci_time, listed); the review measured 6581 s and SIGNOFF FAIL on such a machine for e55979a; run Z4, the same code on the same machine later, failed when osc at tt ran past signoff's 30 minutes (docs/simulation.md) |
 | SR1 enable latch locked with clk high | novstart bench from clk = 1, run = 0 (forced_start_en_high, forced_start_en_rising) | first clk rising edge 6.01 us after the start with en already high (en sets run at once, so clk starts high for 1 us until ring's first edge), 1.01 us after en rises; every corner (run Z) |
 | SR2 crossover against trim | OTA tail follows the trim code; loop bench at code 8 in CI, codes 0 and 15 by `make loop-codes` | 65.8 and 78.9 deg at tt, 69.1 and 73.8 deg at ss_cold, 71.5 and 79.0 deg at ff_hot, codes 0 and 15, crossover 1.32 to 2.66 kHz (run K, on run G's design; not rerun since); limit 50 deg, design target 55 deg |
 | RV1 divider lands in its other state inside one step | dynamic master-slave divider and a run that en holds without a latch (blocks/nov.sp); own row divide_exact on osc.divide_errors, every corner; short bench at every crossing (run X); the whole circuit at reltol 3x tighter (runs O) | 0 divide errors at tt, ss_cold, ff_hot (run Z) and at all 18 crossings, each settling within 23 cycles (run X); the whole circuit over 1.0 ms at tt 100.313 against 100.276 kHz at reltol 1.1e-4 (0.037 %, runs O). The trapezoidal rule at reltol 1e-3 miscounts (78 errors in 1.2 ms, runs T), which is why CI runs it at 3.3e-4 |

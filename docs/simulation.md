@@ -186,6 +186,16 @@ signoff/fetcorners.toml, so that no run shares a core with another. Runs Z1 and 
 runs of 550ebac and 87bff26, which stopped at the model bench at ss_cold (Design failures, The
 model's start-up run ended before clk's first edge at ss_cold); Z2 took 2123 s.
 
+Run Z4: `.ci/run` on a clean clone of c37baf6 (run Z's code with the documents of this page
+and the pending list's wording), on the same machine with nothing else of ours running: osc at
+tt ran past signoff's 30 minutes a run (25.6 CPU-minutes in run Z) and the sign-off failed on
+it (wall time 2771 s; the 17 rows that osc at tt does not feed passed, faults 3 of 3 caught,
+signoff/core.toml and signoff/fetcorners.toml passed); the whole-circuit runs that finished took
+30 to 40 % more CPU time than in run Z (osc at ff_hot 1167 against 899 CPU-seconds, loop at tt 1060 against 763, loop at ff_hot 1270 against
+939), the core-level ones the same (trim at tt 743 against 748). The machine's speed varies by
+that much from run to run, so osc at tt, at 85 % of the limit in run Z, is not safe from the
+time-out even on this machine (run_time and ci_time, listed).
+
 Before: the review ran `.ci/run` on e55979a on an 8-core 2 GHz machine, shared with other runs
 for its first 25 minutes: 6581 s and SIGNOFF FAIL, osc at tt, the six line runs, the three tempco
 runs and loop at ff_hot past signoff's 30 minutes a run, trim at tt 897 CPU-seconds, loop at tt
