@@ -100,7 +100,7 @@ flow:
 
 # the sign-off runs side by side: the whole IP's on all cores but one, and on the last one the
 # core's (DRC, LVS and extraction are mostly single tools) and then the FET corners' rows
-# (signoff/fetcorners.toml), so that no run shares a core and each keeps to its time limit;
+# (signoff/fetcorners.toml), so that no run shares a core with another;
 # each log is printed whole, and any one's failure fails the target
 MAIN_CORES := $(shell n=$$(nproc); [ $$n -gt 2 ] && echo $$((n - 1)) || echo 2)
 test: cells unit check-heads pex

@@ -9,10 +9,10 @@ current as a resistor at the same voltage, so the period is set by R and C alone
 
 Two matched PMOS sources of I = 100 nA feed the res_high_po string (node vr, tapped by the trim
 into vtap) and the sampled node vc, from which Cs takes Cs * V(vc) once a cycle. bias adds itc
-(about 0.17 I at tt and 27 C) to the string's current: its slope cancels the resistor's
+(about 0.17 I at tt and 27 C, the design estimate blocks/rstring.py uses, not a measured figure) to the string's current: its slope cancels the resistor's
 temperature coefficient, and its FET-corner dependence cancels the string's, since the kit's
 combined models move res_high_po's width with the FET corner's poly CD. K = 1.019 is the sampled
-loop's correction, measured on the whole circuit at tt; blocks/rstring.py types out the string
+loop's correction, measured on the whole circuit at tt (osc, 100.33 kHz, runs S1 and Z); blocks/rstring.py types out the string
 from these figures. The OTA integrates
 V(vc) - V(vtap) into vctrl, the vco runs at twice the clock, and nov divides it by two into the
 non-overlapping phases that switch Cs.
@@ -76,7 +76,7 @@ docs/corners.md, the simulation cost and the solver studies in docs/simulation.m
 
 `make layout` draws the core (rcnet, the OTA and the vctrl preset: 276 devices) with one
 klayout.db script, layout/core.py, into build/layout/core.gds: 274.7 x 139.3 um, 0.0383 mm2
-(signoff's core.area_um2 38,260 um2), within the 0.045 mm2 that the architecture allows the
+(signoff's core.area_um2 38,260 um2 in run Z), within the 0.045 mm2 that the architecture allows the
 core with a wider string, above its first aim of 0.03 mm2 (listed). From the bottom: the
 res_high_po array (the string's 128 w = 1 columns, the OTA's nulling resistor and the preset's
 degeneration in w = 0.35 columns, both ends of every resistor at the heads that face the channel

@@ -3,8 +3,8 @@
 turtle-tick is an always-on 100 kHz clock for a power-management chip in SKY130 (sky130A): a
 frequency-locked loop makes a switched MIM capacitor draw the same current as a res_high_po
 string at the same voltage, so R and C alone set the period, f = K / ((1 + itc / I) R_tap Cs),
-with itc, bias's temperature-compensation current, about 0.17 I at tt, and K = 1.019 the sampled
-loop's correction. At fixed R and C the five FET corners stay within +-0.37 % of their mean (run
+with itc, bias's temperature-compensation current, about 0.17 I at tt (the design estimate, not
+measured), and K = 1.019 the sampled loop's correction (measured: osc at tt, run Z). At fixed R and C the five FET corners stay within +-0.37 % of their mean (run
 S3). A 16-code trim of 3.8 % steps covers the resistor's and capacitor's spread; tick_ctrl
 counts the clock from enable and opens clk_out through a clock gate once the loop has settled
 (cycle 48).
@@ -210,8 +210,8 @@ charges (4.3 nA at 100 kHz), are in osc's total.
 | core's branch sources, string and switches (remainder) | about 192 nA | osc less the above |
 | budget (architecture) | 500 nA target, 1 uA limit | |
 
-bias draws 37 nA more than before the two-part itc (54 nA in run M): the itc is about 17 nA at
-tt where it was 6.2, and each of its two parts has its own reference branch.
+bias draws 37 nA more than before the two-part itc (54 nA in run M): the itc is designed for about 17 nA
+at tt (an estimate, not measured here) where it was 6.2, and each of its two parts has its own reference branch.
 
 ## Noise (estimate)
 
