@@ -2,9 +2,11 @@
 # tick_ctrl's logic benches in Icarus, with the kit's clock gate compiled from $PDK_ROOT:
 #   tests/logic/tb_tick_ctrl.sv  tick_ctrl driven by turtle_tick_model, self-checking
 #   tests/logic/tb_reset.sv      tick_ctrl alone from power-up, x and z counted after reset
-# Builds in $SIGNOFF_DIR when set, else build/logic, and prints two lines:
+#   tests/logic/tb_powerup.sv    tick_ctrl alone from a power-up with en high, self-checking
+# Builds in $SIGNOFF_DIR when set, else build/logic, and prints three lines:
 #   failures = N           failed checks of tb_tick_ctrl
-#   unknown_outputs = N    x or z bits that tb_reset sampled
+#   powerup_failures = N   failed checks of tb_powerup
+#   unknown_outputs = N    x or z bits that tb_reset sampled, and unknown outputs of tb_powerup
 # The benches' other lines go to stderr. A missing tool or file, a failed compilation or run, or a
 # figure line that is missing, repeated or unreadable exits non-zero.
 set -euo pipefail
@@ -26,7 +28,7 @@ kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 cells=("$kit/primitives.v" "$kit/sky130_fd_sc_hd.v")
 rtl=(rtl/tick_ctrl.sv)
 model=(model/turtle_tick_model.sv)
-benches=(tests/logic/tb_tick_ctrl.sv tests/logic/tb_reset.sv)
+benches=(tests/logic/tb_tick_ctrl.sv tests/logic/tb_reset.sv tests/logic/tb_powerup.sv)
 for f in "${cells[@]}" "${rtl[@]}" "${model[@]}" "${benches[@]}"; do
   [ -f "$f" ] || die "$f is missing"
 done
@@ -61,10 +63,14 @@ figure() {
 
 bench tb_tick_ctrl "${rtl[@]}" "${model[@]}" tests/logic/tb_tick_ctrl.sv
 bench tb_reset "${rtl[@]}" tests/logic/tb_reset.sv
+bench tb_powerup "${rtl[@]}" tests/logic/tb_powerup.sv
 
 failures=$(figure "$work/tb_tick_ctrl.log" failures)
-unknown=$(figure "$work/tb_reset.log" unknown_outputs)
+powerup=$(figure "$work/tb_powerup.log" powerup_failures)
+unknown=$(( $(figure "$work/tb_reset.log" unknown_outputs) + $(figure "$work/tb_powerup.log" unknown_outputs) ))
 
-grep -Ev '^(failures|unknown_outputs) = ' "$work/tb_tick_ctrl.log" "$work/tb_reset.log" >&2 || true
+grep -Ev '^(failures|powerup_failures|unknown_outputs) = ' "$work/tb_tick_ctrl.log" "$work/tb_reset.log" \
+  "$work/tb_powerup.log" >&2 || true
 echo "failures = $failures"
+echo "powerup_failures = $powerup"
 echo "unknown_outputs = $unknown"
