@@ -6,6 +6,11 @@ the benches do not take (Design failures, tick_ctrl's kit cells clocked wrongly 
 circuit). The edges of clk, run and bias_ok, each taken where it crosses half the supply of the
 same sample, are replayed into build/cells/tick_ctrl.v (flow/cells.sh's gate-level netlist) with
 the kit's Verilog models by benches/replay_tb.sv; ready's and clk_out's edges come back.
+
+The logic is taken to power up at the first sample where the supply reaches half its final
+value: its flops and latch start unknown there, as the cells do in Icarus, and each input starts
+at the level it has then. Nothing before is replayed, so a signal held low only while the supply
+was still too low for the logic acts as no reset.
 """
 
 import os
@@ -17,30 +22,35 @@ import clockmeas as cm
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "build", "cells", "tick_ctrl.v")
-INPUTS = ("clk", "run", "bias_ok")
+INPUTS = ("run", "bias_ok", "clk")  # the order of their first levels at power-up
 START = 2e-12  # s, the first instant at which replay_tb takes an edge
+POWER_UP = 0.5  # share of the supply's final value at which the logic powers up
 
 
 def input_events(time, supply, signals):
-    """(time s, name, level) of every crossing of half the supply by each signal, in time order.
-
-    The replay starts with every input low, so a fall that finds its signal low already (a signal
-    at 0 V on a supply at 0 V, at the start of a ramp) is no event."""
+    """(time s, name, level): each input's level at power-up, then every crossing of half the
+    supply by each signal, in time order."""
+    time, supply = np.asarray(time, dtype=float), np.asarray(supply, dtype=float)
+    final = float(np.max(supply)) if len(supply) else 0.0
+    if final <= 0.0:
+        raise cm.MeasureError("the supply never rises")
+    first = int(np.nonzero(supply >= POWER_UP * final)[0][0])
+    power_up = float(time[first])
     events = []
     for name in INPUTS:
         if name not in signals:
             raise cm.MeasureError(f"no {name} to replay")
-        offset = np.asarray(signals[name], dtype=float) - 0.5 * np.asarray(supply, dtype=float)
+        offset = np.asarray(signals[name], dtype=float) - 0.5 * supply
+        level = int(offset[first] > 0.0)
+        events.append((power_up, name, level))
         edges = sorted([(float(t), 1) for t in cm.crossings(time, offset, 0.0, True)]
                        + [(float(t), 0) for t in cm.crossings(time, offset, 0.0, False)])
-        level = 0
         for t, new in edges:
-            if new != level:
+            if t > power_up and new != level:
                 events.append((t, name, new))
                 level = new
+    # a stable sort keeps the power-up levels first, in INPUTS order
     events.sort(key=lambda event: event[0])
-    # replay_tb sets its inputs low at 1 ps: an edge before (a signal that follows the supply up
-    # from 0 V) is taken just after
     return [(max(t, START), name, level) for t, name, level in events]
 
 
@@ -78,9 +88,13 @@ def replay(events, folder):
             raise cm.MeasureError(f"{source} is missing (make cells builds the netlist)")
     path = os.path.join(folder, "logic_events.txt")
     with open(path, "w") as handle:
-        handle.writelines(f"{t * 1e9:.4f} {name} {level}\n" for t, name, level in events)
+        # whole picoseconds, the simulator's resolution, so events of one instant stay together
+        handle.writelines(f"{t * 1e9:.3f} {name} {level}\n" for t, name, level in events)
     image = os.path.join(folder, "replay_tb.vvp")
-    done = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "replay_tb", "-o", image,
+    # the kit's unit delay: each flop switches 1 ns after its clock edge. With none, ready's flop
+    # and the and2 on the clock gate's clock switch in the same instant, and the gate's latch can
+    # take ready on the very edge that raises it (STA times that hold: 0.14 ns at the fast corner)
+    done = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "replay_tb", "-o", image,
                            *sources], capture_output=True, text=True)
     if done.returncode != 0:
         raise cm.MeasureError(f"iverilog: {done.stdout}{done.stderr}")

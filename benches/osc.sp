@@ -19,10 +19,9 @@ turtle-tick osc: frequency, current and start-up of the whole circuit at trim co
 .csparam tstop = {tarm1 + 0.8m}
 vsup vdd 0 pwl(0 0 0.2m {vdd})
 vtie tie 0 pwl(0 0 0.2m {vdd})
-* the analog top, with tick_ctrl's input pins as capacitors (the kit's tt Liberty: clk 11
-* dfrtp_1 CLK and dlclkp_1 CLK, run 2 dfrtp_1 RESET_B and and2_0 A, bias_ok and2_0 B); the logic
-* runs on this run's clk, run and bias_ok in Icarus, as its kit-cell netlist (benches/measure.py,
-* benches/logicreplay.py), and gives ready and clk_out
+* the analog top, with tick_ctrl's input pins as capacitors (benches/tick_ctrl_pins.sp); the
+* logic runs on this run's clk, run and bias_ok in Icarus, as its kit-cell netlist
+* (benches/measure.py, benches/logicreplay.py), and gives ready and clk_out
 xdut vdd 0 en t0 t1 t2 t3 clk run bias_ok turtle_tick_analog
 xpins 0 clk run bias_ok tick_ctrl_pins
 

@@ -3,11 +3,13 @@
 // gave, for the benches that carry the logic (benches/logicreplay.py).
 //
 // The events file (+events=PATH) holds one line an edge, "TIME_NS NAME LEVEL", in time order,
-// NAME one of clk, run, bias_ok. The inputs start low 1 ps after time 0, as in the transistor
-// run, where the supply starts at 0 V. It prints "NAME TIME_NS" for each rising edge of clk, ready
-// and clk_out and each falling edge of clk and clk_out ("clk_fall", "clk_out_fall"), at the
-// simulator's 1 ps resolution, so the outputs' edges are counted against clk's edges as the logic
-// saw them; "end TIME_NS" after the last event, and "error ..." for a line it cannot read.
+// NAME one of clk, run, bias_ok; the first line of each sets its level at power-up, before which
+// it is unknown, as are the cells' flops and latch. It prints "NAME TIME_NS" for each rise of clk
+// from low, each rise of ready and clk_out, and each fall of clk and clk_out from high
+// ("clk_fall", "clk_out_fall"), at the simulator's 1 ps resolution, so the outputs' edges are
+// counted against clk's edges as the logic saw them; "end TIME_NS" after the last event, and
+// "error ..." for a line it cannot read or an output unknown 2 ns after every input is known.
+// The cells switch with the kit's unit delay (benches/logicreplay.py).
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -19,11 +21,32 @@ module replay_tb;
       .clk(clk), .run(run), .bias_ok(bias_ok), .clk_out(clk_out), .ready(ready)
   );
 
-  always @(posedge clk) $display("clk %.3f", $realtime);
-  always @(negedge clk) if ($realtime > 0.002) $display("clk_fall %.3f", $realtime);
+  logic clk_last = 1'bx, out_last = 1'bx;
+
+  // clk's level at power-up is no edge
+  always @(clk) begin
+    if (clk_last === 1'b0 && clk === 1'b1) $display("clk %.3f", $realtime);
+    if (clk_last === 1'b1 && clk === 1'b0) $display("clk_fall %.3f", $realtime);
+    clk_last = clk;
+  end
   always @(posedge ready) $display("ready %.3f", $realtime);
-  always @(posedge clk_out) $display("clk_out %.3f", $realtime);
-  always @(negedge clk_out) if ($realtime > 0.002) $display("clk_out_fall %.3f", $realtime);
+  always @(clk_out) begin
+    if (clk_out === 1'b1) $display("clk_out %.3f", $realtime);
+    if (out_last === 1'b1 && clk_out !== 1'b1) $display("clk_out_fall %.3f", $realtime);
+    out_last = clk_out;
+  end
+
+  // an output still unknown 2 ns (two cell delays) after every input is known is an error
+  initial begin
+    wait ((^{clk, run, bias_ok}) !== 1'bx);
+    #2;
+    forever begin
+      if ((^{clk_out, ready}) === 1'bx)
+        $display("error unknown output at %.3f: ready %b, clk_out %b", $realtime, ready, clk_out);
+      @(clk_out or ready);
+      #0;
+    end
+  end
 
   initial begin
     int fd, n, level;
@@ -39,10 +62,6 @@ module replay_tb;
       $display("error cannot open %s", path);
       $finish;
     end
-    #0.001;
-    clk = 1'b0;
-    run = 1'b0;
-    bias_ok = 1'b0;
     while (!$feof(fd)) begin
       n = $fscanf(fd, "%f %s %d\n", t, name, level);
       if (n != 3) begin

@@ -15,7 +15,8 @@ export PLATFORM    = sky130hd
 
 # The source is SystemVerilog (always_ff, logic, sized casts). ORFS reads it through its slang
 # front end, Yosys's built-in read_slang, which also takes the platform's clock-gate map; the
-# kit cell sky130_fd_sc_hd__dlclkp_1 instantiated by name resolves to the Liberty black box.
+# kit cells of the clock gate (sky130_fd_sc_hd__dlclkp_1 and the and2_1 on its clock),
+# instantiated by name, resolve to the Liberty black boxes.
 export VERILOG_FILES      = $(TICK_ROOT)/rtl/tick_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(TICK_FLOW_DIR)/tick_ctrl.sdc

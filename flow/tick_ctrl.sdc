@@ -31,9 +31,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_input_delay 0.0 -clock clk [get_ports {run bias_ok}]
 set_false_path -from [get_ports {run bias_ok}]
 
-# clk_out is clk passed through the kit clock gate (sky130_fd_sc_hd__dlclkp_1, whose gating
-# check STA takes from the Liberty cell); it is declared as a clock, so timing treats the
-# output as one and not as data, with the gate's delay in its latency
+# clk_out is clk passed through an and2 with run and bias_ok and the kit clock gate
+# (sky130_fd_sc_hd__dlclkp_1, whose gating check STA takes from the Liberty cell); it is declared
+# as a clock, so timing treats the output as one and not as data, with the gate's delay in its
+# latency
 create_generated_clock -name clk_out -source [get_ports clk] -divide_by 1 [get_ports clk_out]
 
 # ready is budgeted against clk: 20 % of the period is left to the consumer's side, and the

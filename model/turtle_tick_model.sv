@@ -13,17 +13,17 @@
 // make model (benches/model.py) fits every parameter at each corner from block runs (core and
 // bias locked to a bench clock at codes 4, 8 and 12, at 1.62 and 1.98 V and at 0, 27 and 70 C;
 // the analog top's start-up for t_first and t_ok) and prints them; the defaults are its tt fit
-// in run P2 (make model of 26 December 2026, docs/datasheet.md).
+// in run L2 (the model bench at tt of 27 December 2026, docs/datasheet.md).
 `timescale 1ns / 1ps
 module turtle_tick_model #(
-    parameter real F_CORNER_KHZ = 100.24,  // code 8, 1.8 V, 27 C
-    parameter real S1 = 0.03655,          // trim: relative step a code
-    parameter real S2 = 6.44e-4,          // trim: curvature
-    parameter real KV = -3.51e-3,         // supply: relative change a volt
-    parameter real A1 = 6.79e-5,          // temperature: relative change a kelvin
-    parameter real A2 = -4.68e-6,         // temperature: curvature a kelvin squared
-    parameter real T_FIRST_US = 23.87,    // en to clk's first rising edge
-    parameter real T_OK_US = 35.23        // en to bias_ok
+    parameter real F_CORNER_KHZ = 100.3643,  // code 8, 1.8 V, 27 C
+    parameter real S1 = 0.03771,          // trim: relative step a code
+    parameter real S2 = 6.934e-4,         // trim: curvature
+    parameter real KV = -3.568e-3,        // supply: relative change a volt
+    parameter real A1 = 7.952e-6,         // temperature: relative change a kelvin
+    parameter real A2 = -3.0004e-6,       // temperature: curvature a kelvin squared
+    parameter real T_FIRST_US = 46.06,    // en to clk's first rising edge
+    parameter real T_OK_US = 40.063       // en to bias_ok
 ) (
     input  logic       en,
     input  logic [3:0] trim,
@@ -72,10 +72,15 @@ module turtle_tick_model #(
   // the clock: first rising edge T_FIRST_US after run, then a half period at a time; the
   // frequency follows trim, vdd and temp once a period; en is looked at once a period, at the
   // end of the low half, so a disable ends the run on a low level (nov takes it earlier in the
-  // low half, once ring is low too)
+  // low half, once ring is low too). Before the first edge clk and ring are both low, so en low
+  // ends the start at once, as nov's run latch does.
   always begin
     wait (run);
-    #(T_FIRST_US * 1000.0);
+    fork
+      #(T_FIRST_US * 1000.0);
+      wait (!en);
+    join_any
+    disable fork;
     while (run) begin
       if (!en) begin
         run = 1'b0;

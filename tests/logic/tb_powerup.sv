@@ -62,18 +62,17 @@ module powerup_case #(
   endtask
 
   // the state before the supply is up: forced into the flops, and into the clock gate's latch
-  // through its own inputs (ready high with clk low, then clk high closes it); the forced
-  // variables keep their values once released
+  // through its own inputs (ready high and its clock released with clk low, then clk high
+  // closes it); the forced variables keep their values once released
   task automatic preset_state();
-    force dut.run_sync = 2'b11;
-    force dut.ok_sync = 2'b11;
+    force dut.up_sync = 2'b11;
     force dut.count = 6'(COUNT);
     force dut.ready = 1'b1;
+    force dut.up = 1'b1;
   endtask
 
   task automatic release_state();
-    release dut.run_sync;
-    release dut.ok_sync;
+    release dut.up_sync;
     release dut.count;
     release dut.ready;
   endtask
@@ -87,6 +86,7 @@ module powerup_case #(
     #0.1;
     clk = PARTIAL;
     #0.7;
+    if (PRESET) release dut.up;
     run = 1'b1;
     bias_ok = 1'b0;
     #1.0;

@@ -3,8 +3,8 @@
 // run and bias_ok are low from time 0 and clk toggles at 100 kHz from time 0, so the logic is
 // held in reset with its clock running. Every state bit is sampled after three clk cycles in
 // reset (once with clk high, once low), three cycles after run and bias_ok release it, after
-// ready, and three cycles after run falls again: the outputs clk_out and ready, the two
-// synchronisers' flops and rst_n, the six counter flops and the clock gate's latch. Each sampled
+// ready, and three cycles after run falls again: the outputs clk_out and ready, the
+// synchroniser's flops and rst_n, the six counter flops and the clock gate's latch. Each sampled
 // bit that is x or z counts once, with a line saying which; the last line is
 // "unknown_outputs = N".
 `timescale 1ns / 1ps
@@ -37,8 +37,7 @@ module tb_reset;
   task automatic sample(input string when);
     count_bits(when, "clk_out", {7'b0, clk_out}, 1);
     count_bits(when, "ready", {7'b0, ready}, 1);
-    count_bits(when, "run_sync", {6'b0, dut.run_sync}, 2);
-    count_bits(when, "ok_sync", {6'b0, dut.ok_sync}, 2);
+    count_bits(when, "up_sync", {6'b0, dut.up_sync}, 2);
     count_bits(when, "rst_n", {7'b0, dut.rst_n}, 1);
     count_bits(when, "count", {2'b0, dut.count}, 6);
     count_bits(when, "gate latch", {7'b0, dut.gate.m0}, 1);

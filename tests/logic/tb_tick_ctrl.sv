@@ -1,32 +1,31 @@
 // tb_tick_ctrl: tick_ctrl driven by turtle_tick_model (clk, run, bias_ok), self-checking.
 //
-// Cycles count from run's rise on tick_ctrl's input (from en, as the model raises run with en):
-// the first clk rising edge after it is cycle 0. "The third edge after bias_ok" is the third clk
-// rising edge with run and bias_ok both high.
+// Cycles count from the rise of run and bias_ok together on tick_ctrl's inputs: the first clk
+// rising edge with both high is cycle 0. With the model's tt timing bias_ok comes before clk's
+// first edge, so that is also the first edge after en.
 //
 // What the design must do, case by case:
-//   enable          ready rises on cycle 48 (bias_ok is up two cycles in); clk_out's first
-//                   rising edge comes by cycle 50 from en; clk_out then passes every clk pulse.
+//   enable          ready rises on cycle 48; clk_out's first rising edge comes by cycle 50 from
+//                   en; clk_out then passes every clk pulse.
 //   disable         en falls with clk high, and again with clk low: the clock stops low, clk_out
 //                   stops low, ready is low once run falls, and nothing moves afterwards.
 //   re-enable       from the stopped state, at trim code 15 (the fastest clock): the count starts
 //                   from zero again, ready again on cycle 48.
-//   mid-count       bias_ok dips low for 1 us with clk high on cycle 20: the count runs on and
-//                   ready rises on cycle 48. Then run dips with clk low on cycle 46: the count
-//                   restarts, ready on cycle 48 counted from run's return. Then bias_ok dips with
-//                   clk high after ready: ready falls at once, the clk_out pulse under way ends
-//                   with clk's, and ready rises again on the third edge after bias_ok returns.
+//   mid-count       bias_ok dips low for 1 us with clk high on cycle 20: the count restarts and
+//                   ready rises on cycle 48 counted from bias_ok's return. Then run dips with clk
+//                   low on cycle 46: the same from run's return. Then bias_ok dips with clk high
+//                   after ready: ready and clk_out fall at once, and ready rises again on cycle
+//                   48 counted from bias_ok's return.
 //                   The dips are the bench's, on tick_ctrl's inputs; the model runs on.
 //   en low glitch   en low for 100 ns just after a clk rising edge, with ready high: the model
 //                   takes en only at the end of clk's low phase, so the glitch is gone by then and
 //                   the clock runs on; ready must stay high and clk_out pass every clk pulse.
-//   en high glitch  en high for 100 ns from the stopped state: the model drops run again at its
-//                   first-edge time with no clk edge, and bias_ok never rises; ready and clk_out
-//                   must stay low, and a later enable must count from zero as at the first one.
-// Throughout: every clk_out high pulse is a whole clk high pulse (it rises with a clk rising edge
-// and falls with the following clk falling edge), clk_out rises only while ready is high, ready
-// rises only on the first edge that is both cycle 48 or later and the third edge after bias_ok or
-// later, falls only while run or bias_ok is low and is low at once when either falls, and neither
+//   en high glitch  en high for 100 ns from the stopped state: run falls again at once, as nov's
+//                   does with clk and ring low, and bias_ok never rises; ready and clk_out must
+//                   stay low, and a later enable must count from zero as at the first one.
+// Throughout: clk_out rises only with a clk rising edge while ready is high, and falls with the
+// following clk falling edge or at once when run or bias_ok falls; ready rises only on cycle 48,
+// falls only while run or bias_ok is low and is low at once when either falls, and neither
 // output is ever x or z.
 //
 // Each failed check prints a line starting with FAIL; the last line is "failures = N".
@@ -34,11 +33,10 @@
 `default_nettype none
 
 module tb_tick_ctrl;
-  localparam int unsigned READY_AT = 48;       // ready on this cycle from run's rise
-  localparam int unsigned OK_EDGES = 3;        // at the earliest on this edge after bias_ok
+  localparam int unsigned READY_AT = 48;       // ready on this cycle from run and bias_ok
   localparam int unsigned OUT_BY_CYCLE = 50;   // clk_out's first rise by this cycle from en
-  localparam real START_LIMIT = 1.5e6;  // to ready: twice 24 us + 51 cycles of 14.1 us (code 0)
-  localparam real EDGE_LIMIT = 40.0e3;   // a clk edge, or run low after en: 24 us, or a period
+  localparam real START_LIMIT = 1.5e6;  // to ready: twice 46 us + 51 cycles of 14.1 us (code 0)
+  localparam real EDGE_LIMIT = 40.0e3;   // a clk edge or run low after en low: a period at most
   localparam real QUIET = 100.0e3;       // watched for stray edges once stopped
   localparam real DIP = 1.0e3;           // mid-count dip of run or bias_ok
   localparam real GLITCH = 100.0;        // en glitches
@@ -76,8 +74,7 @@ module tb_tick_ctrl;
 
   int unsigned n_clk = 0;        // clk rising edges
   int unsigned n_fall = 0;       // clk falling edges
-  int unsigned n_run = 0;        // clk rising edges since run last rose (cycle n_run - 1)
-  int unsigned n_hi = 0;         // clk rising edges since run & bias_ok last rose
+  int unsigned n_hi = 0;         // clk rising edges since run & bias_ok last rose (cycle n_hi - 1)
   int unsigned n_out = 0;        // clk_out rising edges
   int unsigned n_bias_rise = 0;  // bias_ok rising edges (tick_ctrl's input)
   int unsigned n_ready_rise = 0;
@@ -86,6 +83,7 @@ module tb_tick_ctrl;
   int unsigned first_out_clk = 0;    // n_clk at clk_out's first rise since out_seen was cleared
   bit out_seen = 1'b0;
   realtime t_clk_rise = -1.0, t_clk_fall = -1.0, t_out_rise = -1.0, t_out_fall = -1.0;
+  realtime t_arst_fall = -1.0;
 
   function automatic real us(input realtime t);
     return t / 1000.0;
@@ -110,8 +108,6 @@ module tb_tick_ctrl;
     t_clk_rise = $realtime;
     if (arst_n) n_hi++;
     else n_hi = 0;
-    if (run) n_run++;
-    else n_run = 0;
   end
 
   always @(negedge clk) begin
@@ -119,8 +115,10 @@ module tb_tick_ctrl;
     t_clk_fall = $realtime;
   end
 
-  always @(negedge arst_n) n_hi = 0;
-  always @(negedge run) n_run = 0;
+  always @(negedge arst_n) begin
+    n_hi = 0;
+    t_arst_fall = $realtime;
+  end
 
   always @(posedge bias_ok) n_bias_rise++;
 
@@ -139,14 +137,15 @@ module tb_tick_ctrl;
       if (ready !== 1'b1) fail("clk_out rose while ready was low");
     end
 
-  // no runt: clk_out falls with clk's falling edge of the same instant, never within a high phase
+  // no runt: clk_out falls with clk's falling edge of the same instant, or with run or bias_ok,
+  // never on its own within a high phase
   always @(negedge clk_out)
     if (armed) begin
       t_out_fall = $realtime;
       #0;
       if (t_out_rise == t_out_fall) fail("clk_out carried a zero-width pulse");
-      else if (clk !== 1'b0 || t_clk_fall != t_out_fall)
-        fail("clk_out fell without a clk falling edge: a runt");
+      else if ((clk !== 1'b0 || t_clk_fall != t_out_fall) && t_arst_fall != t_out_fall)
+        fail("clk_out fell without a clk falling edge or a fall of run or bias_ok: a runt");
     end
 
   always @(negedge clk)
@@ -155,15 +154,15 @@ module tb_tick_ctrl;
       if (clk_out !== 1'b0) fail("clk_out stayed high after clk fell");
     end
 
-  // ready rises on the first edge that is cycle 48 or later and the third after bias_ok or later
+  // ready rises on cycle 48 from run and bias_ok
   always @(posedge ready)
     if (armed) begin
       ready_rise_clk = n_clk;
       n_ready_rise++;
       if (t_clk_rise != $realtime) fail("ready rose away from a clk rising edge");
-      else if (n_run < READY_AT + 1 || n_hi < OK_EDGES || (n_run != READY_AT + 1 && n_hi != OK_EDGES))
-        fail($sformatf("ready rose on cycle %0d, edge %0d after bias_ok, not on the first edge from cycle %0d and edge %0d",
-                       int'(n_run) - 1, n_hi, READY_AT, OK_EDGES));
+      else if (n_hi != READY_AT + 1)
+        fail($sformatf("ready rose on cycle %0d from run and bias_ok, not on cycle %0d",
+                       int'(n_hi) - 1, READY_AT));
     end
 
   always @(negedge ready)
@@ -172,11 +171,12 @@ module tb_tick_ctrl;
       if (arst_n !== 1'b0) fail("ready fell while run and bias_ok were both high");
     end
 
-  // reset at once: ready is low 1 ns after run or bias_ok falls
+  // reset at once: ready and clk_out are low 1 ns after run or bias_ok falls
   always @(negedge arst_n)
     if (armed) begin
       #1;
       if (ready !== 1'b0) fail("ready still high 1 ns after run or bias_ok fell");
+      if (clk_out !== 1'b0) fail("clk_out still high 1 ns after run or bias_ok fell");
     end
 
   always @(ready or clk_out)
@@ -279,27 +279,24 @@ module tb_tick_ctrl;
     end
   endtask
 
-  // a dip of run or bias_ok (which = 1: run) on tick_ctrl's inputs on cycle k from run's rise,
-  // 1 us into a clk high or low phase; ready must be low during it, and clk_out keep its level
-  // within the phase. Returns n_clk at the dip's end.
+  // a dip of run or bias_ok (which = 1: run) on tick_ctrl's inputs on cycle k from their rise,
+  // 1 us into a clk high or low phase; ready and clk_out must be low during it. Returns n_clk at
+  // the dip's end.
   task automatic dip(input bit which, input int unsigned k, input bit clk_high,
                      output int unsigned c_end);
     realtime t0;
-    bit out_before;
     t0 = $realtime;
-    while (n_run < k + 1 && $realtime - t0 < START_LIMIT) #100;
-    if (n_run != k + 1)
-      fail($sformatf("the dip was due on cycle %0d, but came on cycle %0d", k, int'(n_run) - 1));
+    while (n_hi < k + 1 && $realtime - t0 < START_LIMIT) #100;
+    if (n_hi != k + 1)
+      fail($sformatf("the dip was due on cycle %0d, but came on cycle %0d", k, int'(n_hi) - 1));
     if (!clk_high) next_edge(1'b0);
     #1000;
-    out_before = clk_out;
     if (which) run_dip = 1'b1;
     else bias_dip = 1'b1;
     #1;
-    if (ready !== 1'b0) fail("ready not low during the dip");
-    if (clk_out !== out_before) fail("clk_out changed with the dip, within a clk phase");
+    if (ready !== 1'b0 || clk_out !== 1'b0) fail("ready or clk_out not low during the dip");
     #(DIP - 1.0);
-    if (ready !== 1'b0) fail("ready not low during the dip");
+    if (ready !== 1'b0 || clk_out !== 1'b0) fail("ready or clk_out not low during the dip");
     run_dip = 1'b0;
     bias_dip = 1'b0;
     c_end = n_clk;
@@ -330,15 +327,15 @@ module tb_tick_ctrl;
     enable_case("re-enable at code 15", 4'd15);
     disable_case("disable with clk low", 1'b0);
 
-    // bias_ok dips on cycle 20 with clk high: the count runs on, ready on cycle 48; then run
-    // dips on cycle 46 with clk low: ready stays low and rises on cycle 48 from run's return,
-    // the 49th edge after the dip
+    // bias_ok dips on cycle 20 with clk high, then run on cycle 46 with clk low: each time the
+    // count restarts, and ready rises on cycle 48 from the return, the 49th edge after the dip
     case_name = "mid-count reset";
     trim = 4'd8;
     en = 1'b1;
     r0 = n_ready_rise;
     dip(1'b0, 20, 1'b1, c_end);
-    check_restart(c_end, READY_AT - 20);
+    if (n_ready_rise != r0) fail("ready rose before bias_ok's dip ended");
+    check_restart(c_end, READY_AT + 1);
     disable_case("disable with clk low", 1'b0);
     case_name = "mid-count reset";
     en = 1'b1;
@@ -347,11 +344,11 @@ module tb_tick_ctrl;
     if (n_ready_rise != r0) fail("ready rose before run's dip ended");
     check_restart(c_end, READY_AT + 1);
 
-    // bias_ok dips with clk high after ready: ready falls at once, the pulse under way ends whole,
-    // and ready rises again on the third edge after bias_ok returns
+    // bias_ok dips with clk high after ready: ready and the pulse under way fall at once, and
+    // ready rises again on cycle 48 from bias_ok's return
     case_name = "reset after ready";
     dip(1'b0, READY_AT + 5, 1'b1, c_end);
-    check_restart(c_end, OK_EDGES);
+    check_restart(c_end, READY_AT + 1);
     check_pass(5);
 
     case_name = "en low glitch";
@@ -371,7 +368,7 @@ module tb_tick_ctrl;
     en = 1'b1;
     #(GLITCH);
     en = 1'b0;
-    #(60.0e3);  // past the model's first-edge (23.9 us) and bias_ok (35.2 us) times
+    #(60.0e3);  // past the model's first-edge (46.1 us) and bias_ok (40.1 us) times
     if (n_clk != c0) fail($sformatf("clk rose %0d times after a 100 ns glitch on en", n_clk - c0));
     if (n_bias_rise != b0) fail("bias_ok rose after a 100 ns glitch on en");
     if (n_out != o0 || clk_out !== 1'b0) fail("clk_out moved after a 100 ns glitch on en");

@@ -38,14 +38,16 @@ the start-up and logic figures, current by block, a noise estimate, area and plo
 figures, from run Z, the CI run of 27 December 2026 (`.ci/run` in a clean clone of 9b99daf:
 `signoff run` on signoff/turtle_tick.toml with its options, trapezoidal, reltol 3.3e-4, chgtol
 1e-16, abstol 1e-14, and beside it on signoff/core.toml and signoff/fetcorners.toml), the core as
-drawn and extracted, the other blocks as schematics, trim code 8 unless a row says otherwise:
+drawn and extracted, the other blocks as schematics, trim code 8 unless a row says otherwise.
+Run Z had tick_ctrl before its power-up mend; the ready row is from run L1, the osc bench at the
+three corners on the mended logic (docs/datasheet.md names runs L1 to L3):
 
 | figure | tt, 1.8 V, 27 C | ss_cold, 1.62 V, 0 C | ff_hot, 1.98 V, 70 C | limit |
 |---|---|---|---|---|
 | frequency | 100.33 kHz | 77.98 kHz | 131.99 kHz | 98 to 102 kHz at tt; 70 to 150 kHz |
 | supply current, locked (tick_ctrl's pins on clk; its cells' own current not simulated) | 0.474 uA | 0.365 uA | 0.697 uA | 1.0 uA at tt (0.5 uA stretch) |
 | start-up, worst of supply ramp and re-enable | 11 cycles | 20 cycles | 19 cycles | 50 cycles |
-| ready, clk_out's first edge (cycles from en, both starts) | 48, 49 | 48, 49 | 48, 49 | 48, by 50 |
+| ready, clk_out's first edge (cycles from en, supply ramp with en high and re-enable; run L1) | 48, 49 | 48, 49 | 48, 49 | 48, by 50 |
 | divide errors | 0 | 0 | 0 | 0 |
 | phase gap, lower bound from the samples | -20.4 ns (open) | 27.5 ns | -17.2 ns (open) | at least 10 ns |
 | loop phase margin | 82.3 deg | 71.5 deg | 119.3 deg | 50 deg |
@@ -60,15 +62,15 @@ drawn and extracted, the other blocks as schematics, trim code 8 unless a row sa
 At fixed R and C (res and cap nominal, 1.8 V, 27 C, core and bias on the bench clock) the
 frequency at code 8 reads 100.35 (tt), 100.30 (ss), 100.12 (ff), 100.85 (sf) and 100.77 kHz (fs),
 within +-0.37 % of their mean, against 102.0, 107.9, 95.8, 104.6 and 99.2 kHz before the w = 1
-string and the two-part itc; at the two crossings that put the frequency at its extremes (ff
-with res and cap high at 1.98 V and 70 C, ss with them low at 1.62 V and 0 C) the trim's ends
-reach 101.22 and 98.40 kHz, 1.22 and 1.60 % beyond 100 kHz (signoff/fetcorners.toml, run Z);
-every crossing in docs/corners.md keeps at least 1.22 % to spare. The logic: 0 failures in its
-bench around the model, 0 unknown outputs after reset, and through the stock flow setup slack
-7897.8 ns, hold slack 0.105 ns, 0 route violations (run Z). What is not met is listed, with its
-reason and best figure, in `signoff/pending`, which CI prints; the phase gap cannot be resolved
-in the whole circuit at CI's options (nov alone: 44.5, 62.6 and 30.3 ns). The crossings are in
-docs/corners.md, the simulation cost and the solver studies in docs/simulation.md.
+string and the two-part itc; at the two crossings that put the frequency at its extremes (ff with
+res and cap high at 1.98 V and 70 C, ss with them low at 1.62 V and 0 C) the trim's ends reach
+101.22 and 98.40 kHz, 1.22 and 1.60 % beyond 100 kHz (signoff/fetcorners.toml, run Z); every
+crossing in docs/corners.md keeps at least 1.22 % to spare. The logic: 0 failures in its bench
+around the model and 0 in its power-up bench, 0 unknown outputs, and through the stock flow setup
+slack 7897.8 ns, hold slack 0.106 ns, 0 route violations (run L3). What is not met is listed,
+with its reason and best figure, in `signoff/pending`, which CI prints; the phase gap cannot be
+resolved in the whole circuit at CI's options (nov alone: 44.5, 62.6 and 30.3 ns). The crossings
+are in docs/corners.md, the simulation cost and the solver studies in docs/simulation.md.
 
 ## Drawn core
 
@@ -95,22 +97,30 @@ LVS). docs/core_layout.png is written by `make layout-png` (layout/png.py).
 
 ## Logic and model
 
-rtl/tick_ctrl.sv counts clk from run's rise (two flops on clk release the counter on cycle 1),
-synchronises bias_ok with two flops of its own, raises ready on cycle 48 from en (or on the
-third edge after bias_ok, if that is later) and opens clk_out through the kit's clock gate
-(sky130_fd_sc_hd__dlclkp_1), so clk_out's first whole pulse is cycle 49; ready falls at once
-while run or bias_ok is low. flow/cells.sh maps it onto kit cells with Yosys (27 cells,
+rtl/tick_ctrl.sv clears every flop while run or bias_ok is low. bias_ok is low at every
+power-up, so the logic starts cleared also where en is tied high and run never falls. It counts
+clk from the rise of both (two flops on clk release the counter on cycle 1), cycle 0 being clk's
+first rising edge with both high, raises ready on cycle 48 and opens clk_out through the kit's
+clock gate (sky130_fd_sc_hd__dlclkp_1), so clk_out's first whole pulse is cycle 49. The gate's
+own clock passes an and2 with run and bias_ok, so while either is low its latch follows the
+cleared ready, whatever state it came up in, and nov's partial pulse at power-up (clk high from
+the supply's rise until the ring's first edge) does not reach clk_out. ready and clk_out fall at
+once while run or bias_ok is low. flow/cells.sh maps it onto kit cells with Yosys (26 cells,
 blocks/tick_ctrl.sp, generated), and the top level turtle_tick holds the analog top
 (turtle_tick_analog: bias, core, vco, nov) and those cells. As transistors the cells need
 solver steps under 5 ns at their clock edges, which the whole-circuit benches do not take
 (Design failures, tick_ctrl's kit cells clocked wrongly in the whole circuit), and the logic
 feeds nothing back into the analog blocks: so osc and the model bench simulate the analog top
 with tick_ctrl's input pins as capacitors, and replay its clk, run and bias_ok into the same
-kit-cell netlist in Icarus with the kit's Verilog models (benches/logicreplay.py). The bench
-around the model (tests/logic/tb_tick_ctrl.sv: enable, disable at each clock level, re-enable
-at code 15, dips of bias_ok and run in mid-count and after ready, glitches on en) counts
-failures, the reset test unknown outputs; the stock flow (flow/run.sh) routes the logic and
-reads its slack at the slow and fast corners with a 5 % derate.
+kit-cell netlist in Icarus with the kit's Verilog models at their unit delay, from the instant
+the supply reaches half its value, with every flop unknown there (benches/logicreplay.py). The
+bench around the model (tests/logic/tb_tick_ctrl.sv: enable, disable at each clock level,
+re-enable at code 15, dips of bias_ok and run in mid-count and after ready, glitches on en)
+counts failures; the power-up bench (tests/logic/tb_powerup.sv: run high from power-up, bias_ok
+late, clk high from power-up or low, from unknown and from definite flop and latch states)
+counts failures of its own, and with the reset test unknown outputs; the stock flow
+(flow/run.sh) routes the logic and reads its slack at the slow and fast corners with a 5 %
+derate.
 
 model/turtle_tick_model.sv is the real-number model, f = f_corner r(code) (1 + kv (vdd - 1.8))
 (1 + a1 (T - 27) + a2 (T - 27)^2), r(code) = 1 + s1 (code - 8) + s2 (code - 8)^2, with the
@@ -127,8 +137,8 @@ the same point: model.freq_err_pct. Its figures are in the datasheet (docs/datas
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | enable: high starts the stopped clock at once; low is taken only while clk is low, so the clock always stops low |
 | t0 .. t3 | input | static trim code, t3 the MSB; a higher code gives a higher frequency |
-| clk_out | output | 100 kHz clock, 50 % duty, whole pulses only; low until ready |
-| ready | output | high from cycle 48 after en; low at once while the oscillator or its reference is down |
+| clk_out | output | 100 kHz, 50 % duty, whole pulses only: held low until ready, and low at once while the oscillator or its reference is down (a drop of the reference while clk is high ends the pulse under way) |
+| ready | output | high from cycle 48, cycle 0 being clk's first rising edge with the reference up (bias_ok), which at the three signed-off corners comes before clk's first edge, so cycle 48 after en (clk_out's first pulse is cycle 49); low at once while the oscillator or its reference is down |
 
 ## Tools and set-up
 

@@ -16,10 +16,14 @@ vco and nov as schematics with junction areas and estimated wire loads, which th
 drawn), **model** (model/turtle_tick_model.sv), **logic** (tick_ctrl's kit-cell netlist in
 Icarus, on the transistor run's clk, run and bias_ok), or **estimate**. Runs:
 
-- Run Z: `.ci/run` on a clean clone of 87bff26, 27 December 2026 (`signoff run` on
+- Run Z: `.ci/run` on a clean clone of 9b99daf, 27 December 2026 (`signoff run` on
   signoff/turtle_tick.toml, and beside it on signoff/core.toml and signoff/fetcorners.toml; CI's
   options: trapezoidal, reltol 3.3e-4, chgtol 1e-16, abstol 1e-14). Every table row below is run
-  Z unless it names another run.
+  Z unless it names another run. Run Z had tick_ctrl before its power-up mend, with 23.8 fF of
+  input pins on clk where the mended logic has 17.6 fF; the analog blocks are unchanged since.
+- Runs L1 to L3, on the mended logic, 27 December 2026: L1 the osc bench (`signoff sim
+  signoff/turtle_tick.toml osc`) at tt, ss_cold and ff_hot; L2 the model bench (`make model`) at
+  the same corners; L3 `make logic` and `make flow`.
 - Runs S1 to S8, TOL: `signoff sim` runs of the same design (docs/simulation.md names each).
 - Run X: `make corners` (docs/corners.md), every crossing, on the same design.
 - Run M: the CI run of 1d2d6e8, 26 December 2026, on the design before the w = 1 string and
@@ -35,8 +39,8 @@ Icarus, on the transistor run's clk, run and bias_ok), or **estimate**. Runs:
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | high starts the stopped clock at once; low is taken only while clk is low, so the clock always stops low |
 | t0 .. t3 | input | static trim code, t3 the MSB; a higher code gives a higher frequency, 3.8 % a code |
-| clk_out | output | 100 kHz, 50 % duty, whole pulses only: held low until ready |
-| ready | output | high from cycle 48 after en (clk_out's first pulse is cycle 49); low at once while the oscillator or its reference is down |
+| clk_out | output | 100 kHz, 50 % duty, whole pulses only: held low until ready, and low at once while the oscillator or its reference is down (a drop of the reference while clk is high ends the pulse under way) |
+| ready | output | high from cycle 48, cycle 0 being clk's first rising edge with the reference up (bias_ok), which at the three signed-off corners comes before clk's first edge, so cycle 48 after en (clk_out's first pulse is cycle 49); low at once while the oscillator or its reference is down |
 
 ## Operating conditions
 
@@ -46,7 +50,7 @@ Icarus, on the transistor run's clk, run and bias_ok), or **estimate**. Runs:
 | temperature | 0 to 70 C |
 | corners signed off | tt (1.8 V, 27 C); ss_cold (ss, res and cap high, 1.62 V, 0 C); ff_hot (ff, res and cap low, 1.98 V, 70 C) |
 | crossings run (run X) | ss, ff, sf, fs at both supply and temperature ends, ff with res and cap high, ss with them low |
-| loads in the benches | clk: tick_ctrl's input pins (23.8 fF); en and trim through 10 kohm |
+| loads in the benches | clk: tick_ctrl's input pins (17.6 fF); en and trim through 10 kohm |
 
 ## Characteristics at the three corners
 
@@ -96,11 +100,11 @@ More figures of the same run:
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| ready, cycles from en (supply ramp; re-enable) | 48; 48 | 48; 48 | 48; 48 | logic on ext. (osc) |
-| clk_out's first edge, cycles from en (both starts) | 49; 49 | 49; 49 | 49; 49 | logic on ext. (osc) |
-| ready from the supply ramp's start | 626 us | 776 us | 492 us | logic on ext. (osc) |
+| ready, cycles from en (supply ramp with en high; re-enable) | 48; 48 | 48; 48 | 48; 48 | logic on ext. (osc, run L1) |
+| clk_out's first edge, cycles from en (both starts) | 49; 49 | 49; 49 | 49; 49 | logic on ext. (osc, run L1) |
+| ready from the supply ramp's start | 626 us | 775 us | 492 us | logic on ext. (osc, run L1) |
 | clk's first edge after the re-enable | 43.2 us | 51.9 us | 36.9 us | ext. (osc) |
-| clk_out runts; clk_out high after a disable | 0; 0 | 0; 0 | 0; 0 | logic on ext. (osc) |
+| clk_out runts; clk_out high after a disable | 0; 0 | 0; 0 | 0; 0 | logic on ext. (osc, run L1) |
 | phi1 duty | 49.67 % | 49.68 % | 49.89 % | ext. (osc) |
 | nov's gap alone | 44.5 ns | 62.6 ns | 30.3 ns | schem. (novstart) |
 | loop crossover (f / crossover) | 1.69 kHz (59) | 2.12 kHz (37) | 2.00 kHz (66) | ext. (loop) |
@@ -139,11 +143,9 @@ codes 4, 8 and 12 and at 1.62 and 1.98 V at the corner's temperature, at code 8 
 of 0, 27 and 70 C, and the analog top's start-up at code 8. It then runs the model with tick_ctrl
 in Icarus and the whole circuit (ext.; the logic replayed) at code 11, which the fit skips, at
 the corner's supply and temperature, and compares the frequency over cycles 50 to 70 from en.
-The model's defaults are still the tt fit of the earlier design (run P2: f_corner 100.24 kHz,
-s1 3.655 %, t_first 23.9 us, t_ok 35.2 us); with this design's tt fit as defaults (t_ok now
-before t_first) the logic bench around the model failed its case of a 100 ns glitch on en
-(bias_ok rose after the glitch), so they stay until that is understood (listed as
-model_defaults). The model bench runs the model with each corner's own fit.
+The model's defaults are its tt fit in run L2 (f_corner 100.364 kHz, t_first 46.06 us, t_ok
+40.06 us, the rest as in the table below); the model bench runs the model with each corner's own
+fit. As nov does, the model ends a start at once when en falls before clk's first edge.
 
 | parameter (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -159,8 +161,9 @@ model_defaults). The model bench runs the model with each corner's own fit.
 | frequency, whole circuit (ext.) | 112.33 kHz | 87.27 kHz | 147.86 kHz | |
 | model_agreement | 0.015 % | 0.146 % | 0.078 % | 2 % (aim 0.3 %) |
 | clk's first edge, model; ext. | 46.05; 45.69 us | 55.69; 55.26 us | 38.31; 37.87 us | |
-| ready, model; ext. with the logic replayed | cycle 48, 473 us; cycle 48, 527 us | cycle 48, 605 us; cycle 48, 643 us | cycle 48, 363 us; cycle 48, 426 us | cycle 48 |
-| clk_out's first edge, model; ext. | cycle 49; 49 | cycle 49; 49 | cycle 49; 49 | by cycle 50 |
+| ready, model; ext. with the logic replayed (run L2, the mended logic) | cycle 48, 473 us; cycle 48, 527 us | cycle 48, 605 us; cycle 48, 643 us | cycle 48, 363 us; cycle 48, 426 us | cycle 48 |
+| clk_out's first edge, model; ext. (run L2) | cycle 49; 49 | cycle 49; 49 | cycle 49; 49 | by cycle 50 |
+| model_agreement in run L2 | 0.037 % | 0.065 % | 0.055 % | 2 % |
 
 The model runs at its final frequency from the first edge, where the circuit starts from the
 preset and locks over some 11 to 20 cycles, so ready's time from en differs by 6 to 15 %; the
@@ -176,29 +179,39 @@ check).
 
 en high starts the stopped clock: run rises at once, the reference (bias_ok) comes up, the ring
 starts from the preset's vctrl and nov's clk makes its first rising edge (cycle 0) some 43 us
-after en at tt (52 at ss_cold, 37 at ff_hot; osc's re-enable); the loop then removes the
-preset's error within 11, 20 and 19 cycles (osc, worst of the supply ramp and the re-enable).
-tick_ctrl counts clk from run's rise and raises ready on cycle 48, or on the third clk edge after
-bias_ok if that is later (bias_ok comes one to three cycles in), and its clock gate passes
-clk_out's first whole pulse on cycle 49; ready falls at once while run or bias_ok is low, and
-the gate closes on clk's next low phase. In run Z ready came on cycle 48 and clk_out's first edge
+after en at tt (52 at ss_cold, 37 at ff_hot; osc's re-enable); the loop then removes the preset's
+error within 11, 20 and 19 cycles (osc, worst of the supply ramp and the re-enable). tick_ctrl is
+cleared while run or bias_ok is low and counts clk from the rise of both, cycle 0 being clk's
+first rising edge with both high. After a re-enable bias_ok comes up 40.1, 43.3 and 37.2 us after
+en, before clk's first edge at 46.1, 55.7 and 38.3 us (tt, ss_cold, ff_hot; the model bench's
+start-up runs, run L2), so cycle 0 is also the first edge after en. ready rises on cycle 48 and
+the clock gate passes clk_out's first whole pulse on cycle 49. ready and clk_out fall at once
+while run or bias_ok is low, so a drop of the reference while clk is high ends the clk_out pulse
+under way. With en tied high through a supply ramp, run never falls, and nov's divider may come
+up with clk high until the ring's first edge: in osc's 0.2 ms ramp (run L1) clk is high from the
+supply's rise until 168.5, 203.7 and 137.0 us, and bias_ok rises at 159.2, 193.3 and 127.5 us,
+inside that partial pulse and before clk's first rising edge. bias_ok is low when the logic
+powers up, so the logic starts cleared, the gate's latch follows the cleared ready, and the
+partial pulse does not reach clk_out. In run L1 ready came on cycle 48 and clk_out's first edge
 on cycle 49 after both starts at all three corners, with no runt and clk_out low after both
 disables (logic on ext.: the kit-cell netlist replayed in Icarus on the run's clk, run and
-bias_ok; README, Logic and model). en low is taken only while clk and ring are low, so the clock
-stops low.
+bias_ok from the instant the supply reached half its value, with every flop unknown there;
+README, Logic and model). en low is taken only while clk and ring are low, so the clock stops
+low.
 
 | figure | value | source |
 |---|---|---|
-| cells (Yosys on the kit's tt Liberty) | 27: 11 dfrtp_1, 1 dlclkp_1, 14 gates and a tie cell | flow/cells.sh |
-| stock flow, slow and fast corners, 5 % derate | setup slack 7897.8 ns, hold slack 0.105 ns, 0 route violations | logic (run Z) |
-| bench around the model; reset test | 0 failures; 0 unknown outputs | logic (run Z) |
+| cells (Yosys on the kit's tt Liberty) | 26: 9 dfrtp_1, 1 dlclkp_1 with an and2_1 on its clock, 14 gates and a tie cell | flow/cells.sh |
+| stock flow, slow and fast corners, 5 % derate | setup slack 7897.8 ns, hold slack 0.106 ns, 0 route violations | logic (run L3) |
+| bench around the model; power-up bench; unknown outputs (reset test and power-up bench) | 0 failures; 0 failures; 0 | logic (run L3) |
 
 ## Current by block (tt)
 
 Each block's own bench at tt, 1.8 V, 27 C (run Z, run V); the remainder of osc's total is the
 core's two branch sources and the string, which no bench takes alone. tick_ctrl's cells run as
-logic, so their own current is not simulated; their 23.8 fF of clock pins, which nov's output
-charges (4.3 nA at 100 kHz), are in osc's total.
+logic, so their own current is not simulated; their 17.6 fF of clock pins, which nov's output
+charges (3.2 nA at 100 kHz), are in osc's total (23.8 fF and 4.3 nA in run Z, before
+tick_ctrl's power-up mend; run L1 reads 472 nA at tt).
 
 | block | current | source |
 |---|---|---|
@@ -240,7 +253,7 @@ corner, so the estimate is given at tt only.
 | part | area | source |
 |---|---|---|
 | core (rcnet, OTA, preset: 276 devices), drawn | 274.7 x 139.3 um = 0.0383 mm2 (signoff core.area_um2 38,260) | run Z, signoff/core.toml; within the 0.045 mm2 allowed the drawn core, above the first aim of 0.03 mm2 (listed) |
-| tick_ctrl (27 cells from Yosys; placed and routed by the stock flow) | 646.9 um2 of cells in a 60 x 60 um die | `make flow` (flow/run.sh) |
+| tick_ctrl (26 cells from Yosys; placed and routed by the stock flow) | 594 um2 of cells in a 60 x 60 um die | `make flow` (flow/run.sh) |
 | bias, vco, nov | not drawn | |
 
 ## Not met
@@ -257,7 +270,6 @@ signoff/pending lists every open item with its reason; at run Z:
 | core_area_aim | 0.0383 mm2 | 0.03 mm2 (first aim; 0.045 mm2 allowed) |
 | lvs_head_contact | tool: Magic's extraction does not see a missing resistor-head contact; make check-heads stands in | |
 | bias_startup_mismatch | 22.9 to 53.6 us over nine mismatch samples at tt (run S7) | 50 us |
-| model_defaults | the model's defaults are the earlier design's tt fit; this design's failed the logic bench's en-glitch case | this design's tt fit |
 
 ## Plots
 

@@ -350,6 +350,9 @@ stops at its last value; bias_ok has a synchroniser of its own, and ready rises 
 that has seen bias_ok (on the third edge after bias_ok if that is later). A dip of bias_ok alone
 now drops ready at once and raises it again on the third edge after bias_ok returns, where the
 first design restarted the count.
+Superseded: tick_ctrl counts from the rise of run and bias_ok again (ready on any cycle after a
+power-up with en high, below); in this design bias_ok comes before clk's first edge at tt,
+ss_cold and ff_hot, so ready lands on cycle 48 from en there.
 
 ## The model raised no ready in the model bench's Icarus run
 The model bench's first Icarus run (model with tick_ctrl's new RTL) never raised ready, while the
@@ -448,6 +451,38 @@ bench's whole-circuit run at code 11 one edge short of cycle 71 at ss_cold by it
 ## The model with this design's defaults failed the en-glitch case
 Setting model/turtle_tick_model.sv's defaults to this design's tt fit (t_first 46.0 us, t_ok
 40.1 us: bias_ok now comes before clk's first edge, where it came after it) made the logic bench
-around the model report one failure: after a 100 ns glitch on en, bias_ok rose. The cause, in the
-model's start and stop handling or in the case's expectation, has not been found. Fix: none yet;
-the defaults stay the earlier design's tt fit, and the row model_defaults is listed.
+around the model report one failure: after a 100 ns glitch on en, bias_ok rose. Cause: the model
+looked at en only at its first-edge time, so after the glitch run stayed high until then, and
+with t_ok before t_first the reference's timer raised bias_ok. nov drops run as soon as en falls
+while clk and ring are both low, which they are before the first edge. Fix: the model ends a
+start at once when en falls before the first edge; the defaults are this design's tt fit.
+
+## ready on any cycle after a power-up with en high
+With en tied high through the supply ramp, run is high from the start and never falls, and run
+was the only reset of tick_ctrl's synchroniser and counter. The power-up bench
+(tests/logic/tb_powerup.sv) found 8 failures and one unknown output: from a counter that came up
+at 40 ready rose on cycle 5, from 47 on cycle 62, from unknown flops never, and the clock gate's
+latch, which has no reset, passed nov's partial power-up pulse (clk high from power-up until the
+ring's first edge) when it came up set, or made clk_out unknown through it. The project's benches
+had passed because the replay started with run low at time 0, a reset silicon never sees. Fix:
+every flop is cleared while run or bias_ok is low (bias_ok is low at every power-up), the count
+starts from their rise, and the gate's clock is held low meanwhile by an and2 with run and
+bias_ok, so its latch follows the cleared ready. The replay now starts with every flop unknown
+once the supply reaches half its value. A drop of bias_ok while clk is high now ends clk_out's
+pulse at once: such a drop looks exactly like a power-up with clk high, where the pulse must not
+pass.
+
+## A clock gate of a latch and an and2 left untimed
+The first mend gated clk_out with the kit's latch with reset (dlrtn_1, open while clk is low)
+and an and2 after it. The stock flow met timing, but OpenSTA inferred no gating check on the and2:
+the path from the latch to it was unconstrained, so nothing timed the latch's output against clk
+at the and2. Fix: the kit's integrated gate (dlclkp_1), whose check comes from its Liberty cell,
+with the and2 on its clock instead (0.14 ns hold slack on its enable at the fast corner).
+
+## clk_out one cycle early on the zero-delay replay
+With the and2 on the gate's clock, the replay of the kit-cell netlist put clk_out's first edge on
+cycle 48, with ready. In the kit's models at zero delay, ready's flop and the and2 switch in the
+same instant, and the gate's latch, whose clock passes one more cell than ready, took
+ready on the edge that raised it. The RTL benches were unaffected, since the RTL's ready changes
+after every cell has settled. Fix: the replay runs the cells with the kit's unit delay (1 ns from
+clock to output); STA times the real hold.
