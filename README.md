@@ -45,12 +45,12 @@ three corners on the mended logic (docs/datasheet.md names runs L1 to L3):
 | figure | tt, 1.8 V, 27 C | ss_cold, 1.62 V, 0 C | ff_hot, 1.98 V, 70 C | limit |
 |---|---|---|---|---|
 | frequency | 100.33 kHz | 77.98 kHz | 131.99 kHz | 98 to 102 kHz at tt; 70 to 150 kHz |
-| supply current, locked (tick_ctrl's pins on clk; its cells' own current not simulated) | 0.474 uA | 0.365 uA | 0.697 uA | 1.0 uA at tt (0.5 uA stretch) |
+| supply current, locked (tick_ctrl's pins on clk; its cells' own current not simulated) | 0.474 uA | 0.365 uA | 0.697 uA | 1.0 uA at tt (0.5 uA stretch, not met: fails once tick_ctrl's own cell current, which osc leaves out, is counted) |
 | start-up, worst of supply ramp and re-enable | 11 cycles | 20 cycles | 19 cycles | 50 cycles |
 | ready, clk_out's first edge (cycles from en, supply ramp with en high and re-enable; run L1) | 48, 49 | 48, 49 | 48, 49 | 48, by 50 |
 | divide errors | 0 | 0 | 0 | 0 |
 | phase gap, lower bound from the samples | -20.4 ns (open) | 27.5 ns | -17.2 ns (open) | at least 10 ns |
-| loop phase margin | 82.3 deg | 71.5 deg | 119.3 deg | 50 deg |
+| loop phase margin | 82.3 deg | 71.5 deg | 119.3 deg, the tones' scatter, not the loop's margin | 50 deg |
 | OTA phase margin | 93.8 deg | 94.3 deg | 93.2 deg | 55 deg |
 | reference settling | 28.4 us | 35.7 us | 24.5 us | 50 us |
 | line shift, 1.62 to 1.98 V, at 0 C and 70 C | 0.170, 0.112 % | 0.206, 0.188 % | 0.121, 0.086 % | 0.5 % |

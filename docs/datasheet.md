@@ -66,7 +66,7 @@ model with an ext. run.
 | freq_typ | 98 to 102 | 100.33 | | | kHz | ext. (osc) |
 | freq_locked | 70 to 150 | 100.33 | 77.98 | 131.99 | kHz | ext. (osc) |
 | supply_current | at most 1 | 0.474 | | | uA | ext. (osc; tick_ctrl's pins on clk, its cells' own current not simulated) |
-| supply_current_stretch | at most 0.5 (stretch) | 0.474 | | | uA | ext. (osc) |
+| supply_current_stretch | at most 0.5 (stretch) | 0.474, not met: fails once tick_ctrl's own cell current, which osc leaves out, is counted | | | uA | ext. (osc) |
 | startup_cycles | at most 50 | 11 | 20 | 19 | cycles | ext. (osc, worst of ramp and re-enable) |
 | line_shift at 0 C | at most 0.5 | 0.170 | 0.206 | 0.121 | % | ext. (line: core and bias on the bench clock) |
 | line_shift at 70 C | at most 0.5 | 0.112 | 0.188 | 0.086 | % | ext. (line) |
