@@ -49,7 +49,7 @@ three corners on the mended logic (docs/datasheet.md names runs L1 to L3):
 | start-up, worst of supply ramp and re-enable | 11 cycles | 20 cycles | 19 cycles | 50 cycles |
 | ready, clk_out's first edge (cycles from en, supply ramp with en high and re-enable; run L1) | 48, 49 | 48, 49 | 48, 49 | 48, by 50 |
 | divide errors | 0 | 0 | 0 | 0 |
-| phase gap, lower bound from the samples | -20.4 ns (open) | 27.5 ns | -17.2 ns (open) | at least 10 ns |
+| phase gap, lower bound from the samples (run L1) | -14.3 ns (open) | -25.1 ns (open) | -13.8 ns (open) | at least 10 ns |
 | loop phase margin | 82.3 deg | 71.5 deg | 119.3 deg, the tones' scatter, not the loop's margin | 50 deg |
 | OTA phase margin | 93.8 deg | 94.3 deg | 93.2 deg | 55 deg |
 | reference settling | 28.4 us | 35.7 us | 24.5 us | 50 us |

@@ -88,7 +88,7 @@ model with an ext. run.
 | forced_start_en_high (own row) | at most 10 | 6.01 | 6.01 | 6.01 | us | schem. (novstart) |
 | forced_start_en_rising (own row) | at most 10 | 1.01 | 1.01 | 1.01 | us | schem. (novstart) |
 | divide_exact (own row) | 0 | 0 | 0 | 0 | periods | ext. (osc) |
-| phase_gap (own row) | at least 10 | -20.4 | 27.5 | -17.2 | ns | ext. (osc), a lower bound; open |
+| phase_gap (own row) | at least 10 | -20.4 | 27.5 | -17.2 | ns | ext. (osc), a lower bound; open (run L1: -14.3, -25.1, -13.8) |
 
 signoff/fetcorners.toml's own rows (run Z): freq_fet_corners 100.12 to 100.85 kHz against a band
 of 99.98 to 100.98 kHz (tt, ss, ff, sf, fs at fixed R and C); trim_error_crossings 1.22 and
@@ -262,7 +262,7 @@ signoff/pending lists every open item with its reason; at run Z:
 
 | item | best figure | target |
 |---|---|---|
-| phase_gap (a row) | -20.4, 27.5, -17.2 ns as a lower bound at CI's options; nov alone 44.5, 62.6, 30.3 ns | at least 10 ns |
+| phase_gap (a row) | -20.4, 27.5, -17.2 ns as a lower bound at CI's options (run Z; -14.3, -25.1, -13.8 ns in run L1); nov alone 44.5, 62.6, 30.3 ns | at least 10 ns |
 | freq32_typ, supply_current32 (rows) | the 32.768 kHz variant is not built | |
 | sim_cost | 8.5 CPU-minutes a simulated ms (osc at tt, run Z, 2 GHz machine); 27 % below e55979a's side by side | 2.5 (aim, on run M's machine) |
 | run_time | osc at tt 25.6 CPU-minutes, loop at ff_hot 15.7 (run Z); osc at tt past 30 minutes in run Z4, which failed on it | a third of signoff's 30 minutes a run |

@@ -39,7 +39,7 @@ What is open is listed, with its reason, in signoff/pending.
 | RV4 loop margin at ss_cold | vcotune (k_ring), ota bench read at out = 0.9 and 0.65 V, loop bench | k_ring 2.99, 3.85, 2.48 /V at 200 kHz (vcotune, single runs); OTA 93.8, 94.3, 93.2 deg at both levels (run Z); loop 82.3, 71.5, 119.3 deg (run Z, see DR1) after a nulling resistor in the Miller path (see Design failures) |
 | RV5 bias start-up at ss_cold | bias bench (bias_startup), planted open start-up branch | 28.4, 35.7, 24.5 us at tt, ss_cold, ff_hot; bias_ok 34 to 38 us after run; fault caught (run Z); 9.2 to 41.0 us over the crossings (run X); under mismatch 22.9 to 53.6 us over nine samples at tt (run S7; bias_startup_mismatch, listed) |
 | RV6 line and tempco windows after settling | line and tempco lock core and bias to the bench clock (no ring kick): line steps 1.8, 1.62, 1.98, 1.8 V at 0.6, 0.9 and 1.2 ms, tempco locks 0.7 ms at each temperature; the whole circuit's versions (linetop, tempcotop) outside CI | line shift at most 0.206 % (ss_cold, 0 C); the return to 1.8 V within 0.12 % of the first 1.8 V figure (run Z); linetop at tt 0.172 %, tempcotop 0.366 % against tempco's 0.500 % (run S8) |
-| RV7 non-overlap | starved delays in nov; own row phase_gap on osc, a lower bound from the samples; novstart prints nov's own gap | nov alone 44.5, 62.6, 30.3 ns (run Z, novstart); whole circuit at CI's options -20.4, 27.5, -17.2 ns (run Z), where one solver step can hold both edges; listed |
+| RV7 non-overlap | starved delays in nov; own row phase_gap on osc, a lower bound from the samples; novstart prints nov's own gap | nov alone 44.5, 62.6, 30.3 ns (run Z, novstart); whole circuit at CI's options -20.4, 27.5, -17.2 ns (run Z), -14.3, -25.1, -13.8 ns (run L1), where one solver step can hold both edges; listed |
 | Model against the transistors | the model bench (benches/model.py), every corner (model_agreement): the fit from block runs on the bench clock with nov's gap, the model with tick_ctrl in Icarus and the whole circuit at code 11, which the fit skips | agreement 0.015, 0.146 and 0.078 % at tt, ss_cold and ff_hot (run Z; 0.74, 0.79 and 0.78 % in run P2 with the earlier bench clock); the planted fault trim_bus_reversed is now caught by freq_short on the short whole-circuit run at tt (run Z's faults check) |
 | RV9 power-up with en high | every flop cleared while run or bias_ok is low, the clock gate's clock held low meanwhile (rtl/tick_ctrl.sv); tests/logic/tb_powerup.sv from unknown and definite power-up states, with and without nov's partial pulse (logic_powerup, and logic_reset's unknown outputs); osc's replay from unknown flops at power-up; planted fault logic_powerup_reset | 0 failures and 0 unknown outputs (run L3); ready on cycle 48 and clk_out's first edge on 49 after the supply ramp with en high at every corner, the partial pulse held off clk_out (run L1) |
 | RV8 frequency follows the FET corner, trim misses the crossings | the string in w = 1 columns (blocks/rstring.py: the poly-CD share 1.1 % against 3.3 % at w = 0.35) and a two-part itc in bias (an hvt PMOS part that rises at ss and falls at ff, an lvt NMOS part that carries most of the temperature slope); signoff/fetcorners.toml, in CI: freq_fet_corners (mc at tt, ss, ff, sf, fs, res and cap nominal, 1.8 V, 27 C), trim_error_crossings, trim_monotonic_crossings and trim_spare_crossings (trim at ff with res and cap high, 1.98 V, 70 C, and ss with them low, 1.62 V, 0 C); `make corners` runs trim at every crossing | code 8: 100.35 (tt), 100.30 (ss), 100.12 (ff), 100.85 (sf), 100.77 (fs) kHz, within +-0.37 % of their mean (run S3; the review read 102.0, 107.9, 95.8, 104.6, 99.2); at the extreme crossings code 8 reads 77.87 and 132.86 kHz, code 15 reaches 101.22 kHz and code 0 98.40 kHz, 1.22 and 1.60 % beyond 100 kHz, steps at least 3.75 % (run S2); every crossing in docs/corners.md (run X); temperature shift from 0 to 70 C at 1.8 V: 0.50 (tt), 0.48 (ss), 0.61 (ff), 0.59 (sf), 0.50 % (fs) (run S6), 0.59 and 0.73 % at ss_cold and ff_hot (run S4), under the 1 % aim |
