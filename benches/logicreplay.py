@@ -93,7 +93,7 @@ def replay(events, folder):
     image = os.path.join(folder, "replay_tb.vvp")
     # the kit's unit delay: each flop switches 1 ns after its clock edge. With none, ready's flop
     # and the and2 on the clock gate's clock switch in the same instant, and the gate's latch can
-    # take ready on the very edge that raises it (STA times that hold: 0.14 ns at the fast corner)
+    # take ready on the very edge that raises it (the flow's STA times that hold)
     done = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "replay_tb", "-o", image,
                            *sources], capture_output=True, text=True)
     if done.returncode != 0:

@@ -91,16 +91,9 @@ module powerup_case #(
     bias_ok = 1'b0;
     #1.0;
     armed = 1'b1;
-    if ((^ready) === 1'bx) begin
-      unknown++;
-      ready_was_x = 1'b1;
-      fail("ready unknown after power-up");
-    end
-    if ((^clk_out) === 1'bx) begin
-      unknown++;
-      out_was_x = 1'b1;
-      fail("clk_out unknown after power-up");
-    end else if (clk_out !== 1'b0) fail("clk_out high before ready");
+    watch_unknown("ready", ready, ready_was_x);
+    watch_unknown("clk_out", clk_out, out_was_x);
+    if (!out_was_x && clk_out !== 1'b0) fail("clk_out high before ready");
   end
 
   // the clock: the partial pulse or a low start, then 100 kHz
@@ -126,27 +119,22 @@ module powerup_case #(
   always @(posedge clk) if (armed_ok === 1'b1) edges_ok++;
 
   // unknown outputs, each counted when it starts
-  always @(ready)
-    if (armed) begin
-      if ((^ready) === 1'bx) begin
-        if (!ready_was_x) begin
-          unknown++;
-          fail("ready became unknown");
-        end
-        ready_was_x = 1'b1;
-      end else ready_was_x = 1'b0;
-    end
+  task automatic watch_unknown(input string name, input logic value, inout bit was_x);
+    if ((^value) === 1'bx) begin
+      if (!was_x) begin
+        unknown++;
+        fail($sformatf("%s unknown", name));
+      end
+      was_x = 1'b1;
+    end else was_x = 1'b0;
+  endtask
+
+  always @(ready) if (armed) watch_unknown("ready", ready, ready_was_x);
 
   always @(clk_out)
     if (armed) begin
-      if ((^clk_out) === 1'bx) begin
-        if (!out_was_x) begin
-          unknown++;
-          fail("clk_out became unknown");
-        end
-        out_was_x = 1'b1;
-      end else begin
-        out_was_x = 1'b0;
+      watch_unknown("clk_out", clk_out, out_was_x);
+      if (!out_was_x) begin
         if (!ready_seen && clk_out !== 1'b0) fail("clk_out rose before ready");
       end
     end

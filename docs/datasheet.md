@@ -253,7 +253,7 @@ corner, so the estimate is given at tt only.
 | part | area | source |
 |---|---|---|
 | core (rcnet, OTA, preset: 276 devices), drawn | 274.7 x 139.3 um = 0.0383 mm2 (signoff core.area_um2 38,260) | run Z, signoff/core.toml; within the 0.045 mm2 allowed the drawn core, above the first aim of 0.03 mm2 (listed) |
-| tick_ctrl (26 cells from Yosys; placed and routed by the stock flow) | 594 um2 of cells in a 60 x 60 um die | `make flow` (flow/run.sh) |
+| tick_ctrl (26 cells from Yosys; placed and routed by the stock flow) | 594 um2 of cells in a 60 x 60 um die | `make flow` (flow/run.sh), run L3 |
 | bias, vco, nov | not drawn | |
 
 ## Not met

@@ -463,7 +463,8 @@ was the only reset of tick_ctrl's synchroniser and counter. The power-up bench
 (tests/logic/tb_powerup.sv) found 8 failures and one unknown output: from a counter that came up
 at 40 ready rose on cycle 5, from 47 on cycle 62, from unknown flops never, and the clock gate's
 latch, which has no reset, passed nov's partial power-up pulse (clk high from power-up until the
-ring's first edge) when it came up set, or made clk_out unknown through it. The project's benches
+ring's first edge) when it came up set, or made clk_out unknown through it (benches/logic.sh on
+b19d9a3, the bench's first commit). The project's benches
 had passed because the replay started with run low at time 0, a reset silicon never sees. Fix:
 every flop is cleared while run or bias_ok is low (bias_ok is low at every power-up), the count
 starts from their rise, and the gate's clock is held low meanwhile by an and2 with run and
@@ -477,7 +478,8 @@ The first mend gated clk_out with the kit's latch with reset (dlrtn_1, open whil
 and an and2 after it. The stock flow met timing, but OpenSTA inferred no gating check on the and2:
 the path from the latch to it was unconstrained, so nothing timed the latch's output against clk
 at the and2. Fix: the kit's integrated gate (dlclkp_1), whose check comes from its Liberty cell,
-with the and2 on its clock instead (0.14 ns hold slack on its enable at the fast corner).
+with the and2 on its clock instead; its enable's hold check is among the paths the flow's hold
+slack covers (0.106 ns at worst, run L3).
 
 ## clk_out one cycle early on the zero-delay replay
 With the and2 on the gate's clock, the replay of the kit-cell netlist put clk_out's first edge on
@@ -486,3 +488,12 @@ same instant, and the gate's latch, whose clock passes one more cell than ready,
 ready on the edge that raised it. The RTL benches were unaffected, since the RTL's ready changes
 after every cell has settled. Fix: the replay runs the cells with the kit's unit delay (1 ns from
 clock to output); STA times the real hold.
+
+## Replay stopped on power-up events between picoseconds
+The replay's first runs on the mended logic stopped with "event at 2508.102 before 2508.103"
+(the model bench at ss_cold, run L2) and the same at 100013.446 ns (osc at ss_cold and ff_hot,
+run L1). The events file gave times to 0.1 ps; the three inputs' power-up levels share one
+instant, and where that instant lay between two picoseconds the simulator rounded the first
+delay up, past the next event of the same instant. Fix: event times in whole picoseconds (the
+test test_power_up_between_picoseconds fails with the old format); the failed runs were run
+again.
